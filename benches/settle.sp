@@ -1,0 +1,118 @@
+* thistle settle: full-scale hold step after the opposite full-scale sample, channel 0
+.include ../circuits/thistle.spice
+.include ../circuits/bootstrap_switch.spice
+.include ../circuits/sampler_array.spice
+.include ../circuits/bottom_plate.spice
+.include ../circuits/clock_gen.spice
+.include ../circuits/hold_buffer.spice
+.include ../circuits/hold_bias.spice
+.include ../circuits/test_mux.spice
+
+.param vdd=1.8
+.param vcm_in=0.6
+.param swing=0.25
+.param trelease=3.1n
+* Channel 0's sampling edge one period before the negative sample. The control block finds
+* it in a short first run and sets it before the real run.
+.param t0=20n
+.csparam vhalf={vdd/2}
+
+* SUPPLY AND PINS
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias vdd ibias 20u
+vvicm vicm_src 0 {vcm_in}
+rvicm vicm_src vicm 10
+vtm tm_src 0 0
+rtm tm_src tm 100
+vmen men_src 0 0
+rmen men_src men 100
+vtrst trst_src 0 0
+rtrst trst_src trst 100
+vmsel0 msel0_src 0 0
+rmsel0 msel0_src msel0 100
+vmsel1 msel1_src 0 0
+rmsel1 msel1_src msel1 100
+
+* CLOCK AND RESET
+vclk clk_src 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
+rrst rst_src rst_n 100
+
+* INPUT: NEGATIVE FULL SCALE, POSITIVE FOR ONE PERIOD, THEN NEGATIVE AGAIN
+* Edges fall midway between channel 0's sampling edges.
+vinp inp_src 0 pwl(0 {vcm_in-swing} {t0+15n} {vcm_in-swing} {t0+15.05n} {vcm_in+swing}
++ {t0+25n} {vcm_in+swing} {t0+25.05n} {vcm_in-swing})
+vinn inn_src 0 pwl(0 {vcm_in+swing} {t0+15n} {vcm_in+swing} {t0+15.05n} {vcm_in-swing}
++ {t0+25n} {vcm_in-swing} {t0+25.05n} {vcm_in+swing})
+rsp inp_src inp 25
+rsn inn_src inn 25
+
+xdut vdd vss inp inn vicm clk rst_n tm frame msel0 msel1 men trst ibias
++ out0p out0n out1p out1n out2p out2n out3p out3n testp testn thistle
+
+* LOADS
+xl0p out0p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl0n out0n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl1p out1p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl1n out1n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl2p out2p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl2n out2n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl3p out3p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xl3n out3n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+cltp testp 0 2p
+cltn testn 0 2p
+xlframe frame vss vss vdd vdd frame_load sky130_fd_sc_hd__inv_1
+
+.save v(out0p) v(out0n) v(xdut.cke0)
+.tran 5p 60n 0 20p
+
+.control
+* FIRST SAMPLING EDGE
+tran 10p 20n 0 20p
+meas tran track when v(xdut.cke0)=$&vhalf rise=1
+meas tran sampled when v(xdut.cke0)=$&vhalf fall=1 td=$&track
+let tbase = sampled
+set base = "$&tbase"
+let tstop = tbase + 38n
+set stop = "$&tstop"
+alterparam t0=$base
+reset
+tran 5p $stop 0 20p
+let t0c = $base
+let diff = v(out0p) - v(out0n)
+let cm = (v(out0p) + v(out0n)) / 2
+
+* RISING: POSITIVE SAMPLE AFTER THE NEGATIVE ONE
+let from = t0c + 19n
+let to = t0c + 21n
+meas tran edge_rise when v(xdut.cke0)=$&vhalf fall=1 from=$&from to=$&to
+let tfinal = edge_rise + 7.4n
+meas tran final_rise find diff at=$&tfinal
+let error_rise = abs(diff - final_rise) / abs(final_rise)
+meas tran done_rise when error_rise=1e-3 cross=LAST from=$&edge_rise to=$&tfinal
+let settle_rise_ns = (done_rise - edge_rise) * 1e9
+let tread = edge_rise + 7n
+meas tran out_cm_v find cm at=$&tread
+
+* FALLING: NEGATIVE SAMPLE AFTER THE POSITIVE ONE
+let from = t0c + 29n
+let to = t0c + 31n
+meas tran edge_fall when v(xdut.cke0)=$&vhalf fall=1 from=$&from to=$&to
+let tfinal = edge_fall + 7.4n
+meas tran final_fall find diff at=$&tfinal
+let error_fall = abs(diff - final_fall) / abs(final_fall)
+meas tran done_fall when error_fall=1e-3 cross=LAST from=$&edge_fall to=$&tfinal
+let settle_fall_ns = (done_fall - edge_fall) * 1e9
+
+let settle_ns = settle_rise_ns
+if settle_fall_ns > settle_rise_ns
+  let settle_ns = settle_fall_ns
+end
+print settle_rise_ns
+print settle_fall_ns
+print settle_ns
+print final_rise
+.endc
+.end

@@ -1,0 +1,134 @@
+.subckt clock_gen clk rst_n tm frame ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 cke0 cke1 cke2 cke3
++ ckeb0 ckeb1 ckeb2 ckeb3 ckh0 ckh1 ckh2 ckh3 vdd vss
+
+* DRIVER SIZES
+* Widths in um, two fingers each. The ck, ckb, cke and ckeb lines each carry two bootstrap
+* switches, about 100 fF with wire, and each ckh line two hold switch gates, about 60 fF.
+.param wn_cke=6 wp_cke=12 $ about 100 ps edges at tt, fan-out 4 from nand2_2
+.param wn_ckeb=6 wp_ckeb=12
+.param wn_ck=6 wp_ck=12
+.param wn_ckb=6 wp_ckb=12
+.param wn_ckh=3 wp_ckh=6 $ hold switches are not on the sampling edge
+
+* CLOCK TREE
+Xclkin clk vss vss vdd vdd clk_in sky130_fd_sc_hd__clkbuf_2
+Xclkretime clk_in vss vss vdd vdd clk_retime sky130_fd_sc_hd__clkbuf_4
+Xclkcount clk_in vss vss vdd vdd clk_count sky130_fd_sc_hd__clkbuf_2
+Cw_clk_in clk_in vss 5f $ wire estimate
+Cw_clk_retime clk_retime vss 20f $ wire estimate, balanced to the four retime flops
+Cw_clk_count clk_count vss 10f $ wire estimate
+
+* RESET SYNCHRONISER
+* Assertion is asynchronous, so a track in progress is cut short when rst_n falls.
+Xrst0 clk_count vdd rst_n vss vss vdd vdd rst_meta sky130_fd_sc_hd__dfrtp_1
+Xrst1 clk_count rst_meta rst_n vss vss vdd vdd rst_sync sky130_fd_sc_hd__dfrtp_1
+
+* SLOT COUNTER
+* Two-bit Johnson count: 00 in slot 3, then 10, 11, 01 in slots 0 to 2.
+Xcount0 clk_count count1_n rst_sync vss vss vdd vdd count0 sky130_fd_sc_hd__dfrtp_1
+Xcount1 clk_count count0 rst_sync vss vss vdd vdd count1 sky130_fd_sc_hd__dfrtp_1
+Xcount0n count0 vss vss vdd vdd count0_n sky130_fd_sc_hd__inv_1
+Xcount1n count1 vss vss vdd vdd count1_n sky130_fd_sc_hd__inv_1
+Xslot3 count0 count1 vss vss vdd vdd in_slot3 sky130_fd_sc_hd__nor2_1
+Xslot0 count0_n count1 vss vss vdd vdd in_slot0 sky130_fd_sc_hd__nor2_1
+Xslot1 count0_n count1_n vss vss vdd vdd in_slot1 sky130_fd_sc_hd__nor2_1
+Xslot2 count0 count1_n vss vss vdd vdd in_slot2 sky130_fd_sc_hd__nor2_1
+Xframe in_slot0 vss vss vdd vdd frame sky130_fd_sc_hd__buf_4
+
+* TESTER MODE
+* tm_mode loads only on the edge that ends slot 1, so a new mode starts with the capture
+* for slot 3. Channel 3 then never tracks on into a tester slot 0, and every period is whole.
+Xtmload tm_mode tm in_slot1 vss vss vdd vdd tm_next sky130_fd_sc_hd__mux2_1
+Xtm clk_count tm_next rst_sync vss vss vdd vdd tm_mode sky130_fd_sc_hd__dfrtp_1
+Xnext1 in_slot0 in_slot3 tm_mode vss vss vdd vdd next1 sky130_fd_sc_hd__mux2_1
+Xnext2 in_slot1 in_slot3 tm_mode vss vss vdd vdd next2 sky130_fd_sc_hd__mux2_1
+Xnext3 in_slot2 in_slot3 tm_mode vss vss vdd vdd next3 sky130_fd_sc_hd__mux2_1
+
+* RETIME
+* Every cke fall starts at one of these four flops, so they share clk_retime and carry
+* equal loads. Their D inputs settle a slot early and are not timing critical.
+Xretime0 clk_retime in_slot3 rst_sync vss vss vdd vdd slot0 sky130_fd_sc_hd__dfrtp_1
+Xretime1 clk_retime next1 rst_sync vss vss vdd vdd slot1 sky130_fd_sc_hd__dfrtp_1
+Xretime2 clk_retime next2 rst_sync vss vss vdd vdd slot2 sky130_fd_sc_hd__dfrtp_1
+Xretime3 clk_retime next3 rst_sync vss vss vdd vdd slot3 sky130_fd_sc_hd__dfrtp_1
+
+* CHANNEL 0
+* ck is slot0 one delay cell late, through the same nand2 as cke so both edges keep that
+* gap at every corner. ckh is gated by the ckb line itself, so it can't overlap ck
+* whatever load the switches put on ckb.
+Xlate0 slot0 vss vss vdd vdd late0 sky130_fd_sc_hd__clkdlybuf4s25_2 $ 240 ps, 140 ps gap at ff, 2.2 ns track at ss
+Xslotn0 slot0 vss vss vdd vdd slot_n0 sky130_fd_sc_hd__inv_1
+Xsample0 slot0 late0 vss vss vdd vdd sample_n0 sky130_fd_sc_hd__nand2_2
+Xtrack0 late0 vdd vss vss vdd vdd track_n0 sky130_fd_sc_hd__nand2_2
+Xhold0 slot_n0 ckb0 vss vss vdd vdd hold_n0 sky130_fd_sc_hd__nand2_1
+Xsampleb0 sample_n0 vss vss vdd vdd sample0 sky130_fd_sc_hd__inv_2
+Xtrackb0 track_n0 vss vss vdd vdd track0 sky130_fd_sc_hd__inv_2
+XMckep0 cke0 sample_n0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_cke} l=0.15 nf=2 ad={0.145*wp_cke} as={0.29*wp_cke} pd={wp_cke+0.58} ps={2*wp_cke+1.16}
+XMcken0 cke0 sample_n0 vss vss sky130_fd_pr__nfet_01v8 w={wn_cke} l=0.15 nf=2 ad={0.145*wn_cke} as={0.29*wn_cke} pd={wn_cke+0.58} ps={2*wn_cke+1.16}
+XMckebp0 ckeb0 sample0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckeb} l=0.15 nf=2 ad={0.145*wp_ckeb} as={0.29*wp_ckeb} pd={wp_ckeb+0.58} ps={2*wp_ckeb+1.16}
+XMckebn0 ckeb0 sample0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckeb} l=0.15 nf=2 ad={0.145*wn_ckeb} as={0.29*wn_ckeb} pd={wn_ckeb+0.58} ps={2*wn_ckeb+1.16}
+XMckp0 ck0 track_n0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck} l=0.15 nf=2 ad={0.145*wp_ck} as={0.29*wp_ck} pd={wp_ck+0.58} ps={2*wp_ck+1.16}
+XMckn0 ck0 track_n0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ck} l=0.15 nf=2 ad={0.145*wn_ck} as={0.29*wn_ck} pd={wn_ck+0.58} ps={2*wn_ck+1.16}
+XMckbp0 ckb0 track0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckb} l=0.15 nf=2 ad={0.145*wp_ckb} as={0.29*wp_ckb} pd={wp_ckb+0.58} ps={2*wp_ckb+1.16}
+XMckbn0 ckb0 track0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckb} l=0.15 nf=2 ad={0.145*wn_ckb} as={0.29*wn_ckb} pd={wn_ckb+0.58} ps={2*wn_ckb+1.16}
+XMckhp0 ckh0 hold_n0 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckh} l=0.15 nf=2 ad={0.145*wp_ckh} as={0.29*wp_ckh} pd={wp_ckh+0.58} ps={2*wp_ckh+1.16}
+XMckhn0 ckh0 hold_n0 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckh} l=0.15 nf=2 ad={0.145*wn_ckh} as={0.29*wn_ckh} pd={wn_ckh+0.58} ps={2*wn_ckh+1.16}
+
+* CHANNEL 1
+Xlate1 slot1 vss vss vdd vdd late1 sky130_fd_sc_hd__clkdlybuf4s25_2
+Xslotn1 slot1 vss vss vdd vdd slot_n1 sky130_fd_sc_hd__inv_1
+Xsample1 slot1 late1 vss vss vdd vdd sample_n1 sky130_fd_sc_hd__nand2_2
+Xtrack1 late1 vdd vss vss vdd vdd track_n1 sky130_fd_sc_hd__nand2_2
+Xhold1 slot_n1 ckb1 vss vss vdd vdd hold_n1 sky130_fd_sc_hd__nand2_1
+Xsampleb1 sample_n1 vss vss vdd vdd sample1 sky130_fd_sc_hd__inv_2
+Xtrackb1 track_n1 vss vss vdd vdd track1 sky130_fd_sc_hd__inv_2
+XMckep1 cke1 sample_n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_cke} l=0.15 nf=2 ad={0.145*wp_cke} as={0.29*wp_cke} pd={wp_cke+0.58} ps={2*wp_cke+1.16}
+XMcken1 cke1 sample_n1 vss vss sky130_fd_pr__nfet_01v8 w={wn_cke} l=0.15 nf=2 ad={0.145*wn_cke} as={0.29*wn_cke} pd={wn_cke+0.58} ps={2*wn_cke+1.16}
+XMckebp1 ckeb1 sample1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckeb} l=0.15 nf=2 ad={0.145*wp_ckeb} as={0.29*wp_ckeb} pd={wp_ckeb+0.58} ps={2*wp_ckeb+1.16}
+XMckebn1 ckeb1 sample1 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckeb} l=0.15 nf=2 ad={0.145*wn_ckeb} as={0.29*wn_ckeb} pd={wn_ckeb+0.58} ps={2*wn_ckeb+1.16}
+XMckp1 ck1 track_n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck} l=0.15 nf=2 ad={0.145*wp_ck} as={0.29*wp_ck} pd={wp_ck+0.58} ps={2*wp_ck+1.16}
+XMckn1 ck1 track_n1 vss vss sky130_fd_pr__nfet_01v8 w={wn_ck} l=0.15 nf=2 ad={0.145*wn_ck} as={0.29*wn_ck} pd={wn_ck+0.58} ps={2*wn_ck+1.16}
+XMckbp1 ckb1 track1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckb} l=0.15 nf=2 ad={0.145*wp_ckb} as={0.29*wp_ckb} pd={wp_ckb+0.58} ps={2*wp_ckb+1.16}
+XMckbn1 ckb1 track1 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckb} l=0.15 nf=2 ad={0.145*wn_ckb} as={0.29*wn_ckb} pd={wn_ckb+0.58} ps={2*wn_ckb+1.16}
+XMckhp1 ckh1 hold_n1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckh} l=0.15 nf=2 ad={0.145*wp_ckh} as={0.29*wp_ckh} pd={wp_ckh+0.58} ps={2*wp_ckh+1.16}
+XMckhn1 ckh1 hold_n1 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckh} l=0.15 nf=2 ad={0.145*wn_ckh} as={0.29*wn_ckh} pd={wn_ckh+0.58} ps={2*wn_ckh+1.16}
+
+* CHANNEL 2
+Xlate2 slot2 vss vss vdd vdd late2 sky130_fd_sc_hd__clkdlybuf4s25_2
+Xslotn2 slot2 vss vss vdd vdd slot_n2 sky130_fd_sc_hd__inv_1
+Xsample2 slot2 late2 vss vss vdd vdd sample_n2 sky130_fd_sc_hd__nand2_2
+Xtrack2 late2 vdd vss vss vdd vdd track_n2 sky130_fd_sc_hd__nand2_2
+Xhold2 slot_n2 ckb2 vss vss vdd vdd hold_n2 sky130_fd_sc_hd__nand2_1
+Xsampleb2 sample_n2 vss vss vdd vdd sample2 sky130_fd_sc_hd__inv_2
+Xtrackb2 track_n2 vss vss vdd vdd track2 sky130_fd_sc_hd__inv_2
+XMckep2 cke2 sample_n2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_cke} l=0.15 nf=2 ad={0.145*wp_cke} as={0.29*wp_cke} pd={wp_cke+0.58} ps={2*wp_cke+1.16}
+XMcken2 cke2 sample_n2 vss vss sky130_fd_pr__nfet_01v8 w={wn_cke} l=0.15 nf=2 ad={0.145*wn_cke} as={0.29*wn_cke} pd={wn_cke+0.58} ps={2*wn_cke+1.16}
+XMckebp2 ckeb2 sample2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckeb} l=0.15 nf=2 ad={0.145*wp_ckeb} as={0.29*wp_ckeb} pd={wp_ckeb+0.58} ps={2*wp_ckeb+1.16}
+XMckebn2 ckeb2 sample2 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckeb} l=0.15 nf=2 ad={0.145*wn_ckeb} as={0.29*wn_ckeb} pd={wn_ckeb+0.58} ps={2*wn_ckeb+1.16}
+XMckp2 ck2 track_n2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck} l=0.15 nf=2 ad={0.145*wp_ck} as={0.29*wp_ck} pd={wp_ck+0.58} ps={2*wp_ck+1.16}
+XMckn2 ck2 track_n2 vss vss sky130_fd_pr__nfet_01v8 w={wn_ck} l=0.15 nf=2 ad={0.145*wn_ck} as={0.29*wn_ck} pd={wn_ck+0.58} ps={2*wn_ck+1.16}
+XMckbp2 ckb2 track2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckb} l=0.15 nf=2 ad={0.145*wp_ckb} as={0.29*wp_ckb} pd={wp_ckb+0.58} ps={2*wp_ckb+1.16}
+XMckbn2 ckb2 track2 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckb} l=0.15 nf=2 ad={0.145*wn_ckb} as={0.29*wn_ckb} pd={wn_ckb+0.58} ps={2*wn_ckb+1.16}
+XMckhp2 ckh2 hold_n2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckh} l=0.15 nf=2 ad={0.145*wp_ckh} as={0.29*wp_ckh} pd={wp_ckh+0.58} ps={2*wp_ckh+1.16}
+XMckhn2 ckh2 hold_n2 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckh} l=0.15 nf=2 ad={0.145*wn_ckh} as={0.29*wn_ckh} pd={wn_ckh+0.58} ps={2*wn_ckh+1.16}
+
+* CHANNEL 3
+Xlate3 slot3 vss vss vdd vdd late3 sky130_fd_sc_hd__clkdlybuf4s25_2
+Xslotn3 slot3 vss vss vdd vdd slot_n3 sky130_fd_sc_hd__inv_1
+Xsample3 slot3 late3 vss vss vdd vdd sample_n3 sky130_fd_sc_hd__nand2_2
+Xtrack3 late3 vdd vss vss vdd vdd track_n3 sky130_fd_sc_hd__nand2_2
+Xhold3 slot_n3 ckb3 vss vss vdd vdd hold_n3 sky130_fd_sc_hd__nand2_1
+Xsampleb3 sample_n3 vss vss vdd vdd sample3 sky130_fd_sc_hd__inv_2
+Xtrackb3 track_n3 vss vss vdd vdd track3 sky130_fd_sc_hd__inv_2
+XMckep3 cke3 sample_n3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_cke} l=0.15 nf=2 ad={0.145*wp_cke} as={0.29*wp_cke} pd={wp_cke+0.58} ps={2*wp_cke+1.16}
+XMcken3 cke3 sample_n3 vss vss sky130_fd_pr__nfet_01v8 w={wn_cke} l=0.15 nf=2 ad={0.145*wn_cke} as={0.29*wn_cke} pd={wn_cke+0.58} ps={2*wn_cke+1.16}
+XMckebp3 ckeb3 sample3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckeb} l=0.15 nf=2 ad={0.145*wp_ckeb} as={0.29*wp_ckeb} pd={wp_ckeb+0.58} ps={2*wp_ckeb+1.16}
+XMckebn3 ckeb3 sample3 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckeb} l=0.15 nf=2 ad={0.145*wn_ckeb} as={0.29*wn_ckeb} pd={wn_ckeb+0.58} ps={2*wn_ckeb+1.16}
+XMckp3 ck3 track_n3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ck} l=0.15 nf=2 ad={0.145*wp_ck} as={0.29*wp_ck} pd={wp_ck+0.58} ps={2*wp_ck+1.16}
+XMckn3 ck3 track_n3 vss vss sky130_fd_pr__nfet_01v8 w={wn_ck} l=0.15 nf=2 ad={0.145*wn_ck} as={0.29*wn_ck} pd={wn_ck+0.58} ps={2*wn_ck+1.16}
+XMckbp3 ckb3 track3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckb} l=0.15 nf=2 ad={0.145*wp_ckb} as={0.29*wp_ckb} pd={wp_ckb+0.58} ps={2*wp_ckb+1.16}
+XMckbn3 ckb3 track3 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckb} l=0.15 nf=2 ad={0.145*wn_ckb} as={0.29*wn_ckb} pd={wn_ckb+0.58} ps={2*wn_ckb+1.16}
+XMckhp3 ckh3 hold_n3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp_ckh} l=0.15 nf=2 ad={0.145*wp_ckh} as={0.29*wp_ckh} pd={wp_ckh+0.58} ps={2*wp_ckh+1.16}
+XMckhn3 ckh3 hold_n3 vss vss sky130_fd_pr__nfet_01v8 w={wn_ckh} l=0.15 nf=2 ad={0.145*wn_ckh} as={0.29*wn_ckh} pd={wn_ckh+0.58} ps={2*wn_ckh+1.16}
+
+.ends clock_gen

@@ -1,0 +1,20 @@
+#!/usr/bin/env tclsh
+# Runs every .test file here and closes with one "N passed, N failed" line.
+
+package require tcltest
+set here [file dirname [file normalize [info script]]]
+set passed 0
+set failed 0
+foreach file [lsort [glob -directory $here *.test]] {
+    set status [catch {exec tclsh $file 2>@1} output]
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        puts "[file tail $file]: no tcltest summary, counted as one failure"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr failed $fail
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
