@@ -53,7 +53,7 @@ btrack track 0 v=v(tap)-v(tbp)-v(tan)+v(tbn)
 * vgain injects a test signal at A for the gain. The noiseless resistor gives B its held level
 * against the junction leakage of the off S_b.
 vgain hvicm_p vicm dc 0 ac 1
-xsh_p hap vdd hvicm_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh_p hap vdd hvicm_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsoff_p hap vss vicm vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=8 ad=20.88 as=20.88 pd=94.64 ps=76.64
 xhcs_p0 hbp hap sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 xhcs_p1 hbp hap sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
@@ -65,7 +65,7 @@ xbuf_p hbp houtn nb pb vdd vss hold_buffer
 xload_p houtn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * HELD NETWORK, N SIDE
-xsh_n han vdd vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh_n han vdd vicm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xsoff_n han vss vicm vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=8 ad=20.88 as=20.88 pd=94.64 ps=76.64
 xhcs_n0 hbn han sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 xhcs_n1 hbn han sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2

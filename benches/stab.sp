@@ -23,7 +23,7 @@ XSBN vcm rs b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 XSBP vcm rsb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Va va_src 0 pwl(0 0.6 8n 0.6 8.05n 0.61)
 Ra va_src va 25
-XSH va vdd a vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSH va vdd a vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
 XCS0 a b sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 XCS1 a b sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 XCS2 a b sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2

@@ -5,8 +5,10 @@ XSbp vcm bp cke ckeb vdd vss bootstrap_switch
 XSbn vcm bn cke ckeb vdd vss bootstrap_switch
 
 * HOLD CLAMPS
-* Small on purpose: a settles within the hold through about 1 kohm, and every junction here adds to C_A.
-XMhp ap ckh vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhn an ckh vicm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* B floats, so the clamp's thermal noise reaches the buffer nearly whole, and its on
+* resistance sets how fast a is pulled to vicm and how long a kick from the input line
+* lasts. a takes the shared inner diffusion to keep C_A small.
+XMhp ap ckh vicm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 165 ohm at ss 1.62 V -40 C
+XMhn an ckh vicm vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 .ends bottom_plate

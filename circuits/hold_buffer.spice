@@ -10,8 +10,10 @@ XM1 x in out out sky130_fd_pr__nfet_01v8_lvt w=78.2 l=0.35 nf=17 ad=12.01 as=12.
 * LEVEL SHIFT
 * A resistor at a fixed current sets X above the gate of M2, so the shift does not follow Vt.
 XRS x g2 vss sky130_fd_pr__res_high_po w=0.35 l=20.3 $ about 22k, 0.45 V at 20 uA
-XMS g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nb unit: its noise reaches out through R and ro of M1
-XCB x g2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, shorts the shift above 15 MHz
+XMS g2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nb unit
+* The sink's noise current crosses CB as a voltage in series with the gate of M2,
+* which the loop no longer suppresses above 100 MHz, so CB is made large.
+XCB x g2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.16 pF, shorts the shift above 6 MHz
 
 * SHUNT
 XM2 out g2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ gm2 sets the closed-loop decay rate
