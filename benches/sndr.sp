@@ -73,7 +73,7 @@ xlframe frame vss vss vdd vdd frame_load sky130_fd_sc_hd__inv_1
 .control
 run
 
-* FIRST SAMPLING EDGE AFTER THE LEAD-IN
+* FIRST COUNTED SAMPLING EDGE
 let edge = leadin + 1
 meas tran tfirst when v(xdut.cke0)=$&vhalf fall=$&edge
 let period = 10n

@@ -76,9 +76,31 @@ Hold buffer and bias
   w=8, the reference mirror is l=2, and V_OCM is 0.52 V.
 - **No model bin.** pfet_01v8_lvt at l=0.15 has no model bin in the kit ("could
   not find a valid modelname"). l=0.35 is the shortest used.
-- **Buffer noise, open.** The level-shift current sink reaches out through the
+- **Buffer noise.** The level-shift current sink reaches out through the
   resistor and M1's output resistance. Halving its current and doubling the
-  resistor took the excess factor from 2.9 to 2.5, against 1.6 planned.
+  resistor took the excess factor from 2.9 to 2.5, against 1.6 planned. Its
+  noise current also crosses the bypass capacitor CB as a voltage on M2's gate,
+  which the loop no longer suppresses above about 100 MHz. CB went from 0.52 to
+  1.16 pF, which takes this part from 82 to 50 uV per side.
+- **Weak hold clamp.** S_h at w=2 was 2.1 kohm at ss, 1.62 V, -40 C. A settled
+  slowly, and the floating B node, coupled to out through M1's gate, made the
+  held step ring by 10 %. Its thermal noise reached B nearly whole (105 uV per
+  side), and noise_est read 332 to 351 uV against 300 uV, settle 5.3 to 5.5 ns
+  against 5 ns. S_h is w=20 (165 ohm at ss, -40 C), which gives 256 to 271 uV
+  and 4.1 to 4.5 ns.
+- **Late glitch counted as settling.** With S_h at w=10, ss_cold settled at
+  5.06 ns only because of a 0.10 % glitch 5.04 ns after the edge, most likely
+  another channel's switching kicking the shared input line and reaching A
+  through the off S_in. The lower clamp resistance at w=20 shortens it.
+- **Larger CX rejected.** Raising CX from 1.82 to about 2.6 pF cut the small-step
+  overshoot from 8.7 to 6.8 % but left a slow tail on X, and ss_hot settling
+  became 5.06 ns.
+- **Noise and settling margins, open.** The worst noise estimate is 271 uV
+  (ff_hot) against the 255 uV design target, and the worst settling 4.51 ns
+  (ss_hot) against the 4.0 ns target. Both slow corners end on a second
+  overshoot of about 0.105 %, so more damping in the buffer loop is the next
+  step. S_in only opens when ckb rises (0.65 ns after cke falls at ss_cold),
+  and ckh follows ckb, so this sequencing takes about 0.8 ns of the 5 ns.
 - **Slow test driver.** A five-transistor driver had a 0.8 ns time constant into
   2 pF. It is a two-stage Miller amplifier now.
 - **Enable switch.** A lone pfet could not pass pb (0.82 V) at ss, -40 C. It is
