@@ -123,6 +123,11 @@ Benches
 - **Record cut short.** The first sndr run ended before the last read, so the
   last measure failed. The run is 395 ns and the deck stops with an error when
   the last read falls outside it.
+- **Channel 0 reads slowest, open.** On the nominal devices the tau bench gives
+  channel 0 a time constant 0.3 % (tt) to 1.1 % (ss_cold) above the other three
+  at every corner. Either the clock or the input sequence treats channel 0
+  differently, or the bench does. It is within the sigma_r row but not yet
+  explained.
 - **Floating B in .noise.** B's held level was set through 1 Tohm, and the off
   S_b's junction leakage pulled it to 0.06 V, where the buffer is off. A
   noiseless 10 Mohm sets it now.

@@ -20,8 +20,8 @@ Budget
 
 The SNDR row at 96.875 MHz and the stretch row at 196.875 MHz leave room for
 mismatch spurs well below the distortion and the other channel errors, so we
-give the mismatch a share near 66 dB at 196.875 MHz. At tau = 65 ps (the plan's
-worst corner) equation 22 gives:
+give the mismatch a share near 66 dB at 196.875 MHz. At tau = 65 ps (the budget at
+the slowest corner) equation 22 gives:
 
 =========  ===========  ============
 sigma_r    mean (dB)    90 % (dB)
@@ -51,4 +51,22 @@ Choices
 Measured
 --------
 
-RESULTS_TABLE
+From the whole sign-off run on the schematic (tau bench, steps 30 and 100 ps
+before each sampling instant, read through the hold buffers):
+
+==========  ===============  ================  ===================================
+corner      tau, slowest     bandwidth         eq. 22 at 196.875 MHz, sigma_r 0.51 %
+==========  ===============  ================  ===================================
+tt          39.6 ps          4.02 GHz          73.4 dB
+ss_cold     49.9 ps          3.19 GHz          71.4 dB
+ss_hot      59.7 ps          2.67 GHz          69.8 dB
+ff_hot      33.9 ps          4.69 GHz          74.7 dB
+==========  ===============  ================  ===================================
+
+Over 30 fixed-seed mismatch samples at ss_cold, channel 0's tau is 49.7 ps with
+sigma_r = 0.51 %. That is above the 0.15 % expected from the switches alone,
+and part of it may be the bench's own numerical scatter. On the nominal devices
+the four channels differ by up to 1.1 % at ss_cold, and channel 0 reads slowest
+at every corner, which is not explained yet. At the slowest corner the closed form
+then gives a mean of 69.8 dB and about 66.6 dB for 90 % of parts at
+196.875 MHz. The extracted core, with its real wiring, has not been run yet.

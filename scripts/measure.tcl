@@ -260,3 +260,16 @@ proc measure::print {result} {
         }
     }
 }
+
+# Command-line entry shared by the scripts: one record in, figures out, non-zero exit on any error.
+proc measure::run_command {name report arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: $name RECORD"
+        exit 2
+    }
+    if {[catch {$report [lindex $arguments 0]} result]} {
+        puts stderr "$name: $result"
+        exit 1
+    }
+    print $result
+}

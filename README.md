@@ -28,25 +28,40 @@ fixed potential vcm.
 
 ## Results
 
-Figures from the schematic (transistors, no layout yet), made by `signoff run
-signoff/thistle.toml` on the commit that carries this table. Every row is
-judged at the corners of `signoff/thistle.limits.toml`: tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C, passives
-high) and ff_hot (ff, 1.98 V, 85 C, passives low).
+Figures from the schematic (transistors, no layout yet), made by the whole
+sign-off run (`signoff run signoff/thistle.toml`, as `make test` and CI run it)
+on the commit that carries this table. No figure here comes from the model or
+an extracted layout yet. Every row is judged at the corners of
+`signoff/thistle.limits.toml`: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+passives high), ss_hot (ss, 1.62 V, 85 C, passives high) and ff_hot (ff,
+1.98 V, 85 C, passives low).
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| sndr_tt | 75.4 dB | >= 48 dB | tt | schematic |
-| sndr | 72.1 dB | >= 48 dB | ff_hot | schematic (the row asks for the extracted core) |
-| track_bw | RESULT_BW | >= 2 GHz | RESULT_BW_CORNER | schematic (the row asks for the extracted core) |
-| sigma_r | RESULT_SIGMA | <= 0.02 | ss_cold, 30 samples | schematic (the row asks for the extracted core) |
-| hold_settle | RESULT_SETTLE | <= 5 ns | RESULT_SETTLE_CORNER | schematic |
-| noise | RESULT_NOISE | <= 300 uV | RESULT_NOISE_CORNER | schematic, .noise estimate |
-| power | 8.57 mW | <= 13 mW | tt | schematic |
-| stability | RESULT_STAB | <= 10 % | RESULT_STAB_CORNER | schematic |
-| sndr_196 (stretch) | RESULT_196 | >= 54 dB | tt | schematic |
+| sndr_tt | 75.7 dB | >= 48 dB | tt | schematic |
+| sndr | 71.6 dB | >= 48 dB | ff_hot | schematic (the row asks for the extracted core, not drawn yet) |
+| track_bw | 2.67 GHz (tau 59.7 ps) | >= 2 GHz | ss_hot | schematic (the row asks for the extracted core) |
+| sigma_r | 0.51 % | <= 2 % | ss_cold, 30 samples | schematic (the row asks for the extracted core) |
+| hold_settle | 4.51 ns | <= 5 ns | ss_hot | schematic |
+| noise | 271 uV | <= 300 uV | ff_hot, 85 C | schematic, .noise estimate |
+| power | 8.61 mW | <= 13 mW | tt | schematic |
+| stability | 7.8 % | <= 10 % | ss, -40 C | schematic |
+| sndr_196 (stretch) | 75.5 dB | >= 54 dB | tt | schematic |
 | model_sndr, model_mc | not built | | | model |
 | tester_delay, seq_* | not built | | | |
+
+Per corner, from the same run:
+
+| corner | SNDR (dB) | SFDR (dB) | tau, slowest (ps) | noise (uV, 85 C) | power (mW) | held out common mode (V) |
+|---|---|---|---|---|---|---|
+| tt | 75.7 | 76.1 | 39.6 | 262 | 8.61 | 0.455 to 0.466 |
+| ss_cold | 74.7 | 75.0 | 49.9 | 256 | 6.56 | 0.478 to 0.488 |
+| ss_hot | 74.8 | 75.5 | 59.7 | 256 | 7.08 | 0.516 to 0.527 |
+| ff_hot | 71.6 | 72.3 | 33.9 | 271 | 10.97 | 0.411 to 0.422 |
+
+The transient is noiseless, as the SNDR rows ask, and runs on the nominal
+devices, so these SNDR figures hold distortion and settling only. Mismatch is
+judged by the sigma_r row.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so `benches/noise_est.sp` adds the
@@ -80,9 +95,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `circuits/` | one block a file, hand-written SPICE: bootstrap_switch, sampler_array, bottom_plate, clock_gen, hold_buffer, hold_bias, test_mux, and the top level thistle |
 | `benches/` | plain ngspice decks: sndr, tau, settle, noise_est, stab |
 | `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`) and the track time constant (`tau.tcl`) |
-| `tests/` | tcltest cases for the measurement code, inputs in `tests/cases/` |
+| `tests/` | tcltest cases for the measurement code (inputs in `tests/cases/`) and the planted faults that signoff applies to a copy (`tests/faults/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review (`design_review.rst`) and design failure notes (`failures.rst`) |
+| `doc/` | sizing against bandwidth mismatch (`sizing.rst`), design review (`design_review.rst`) and design failure notes (`failures.rst`) |
 
 ## Benches
 
@@ -94,4 +109,5 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | noise_est | .noise of the track and held networks, both sides | track_uv, buffer_uv, noise_uv |
 | stab | 10 mV steps into the hold buffer (from a held Cs, into 0.5 pF), the test driver (into 2 pF) and the vcm loop | overshoot_pct (the worst) and each one |
 
-The sndr transient takes about 9.5 minutes of one core at tt.
+The sndr transient (395 ns) takes 8 to 10.5 minutes of one core at tt, and the
+whole sign-off run about 25 minutes on 8 cores.
