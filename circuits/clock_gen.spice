@@ -2,8 +2,9 @@
 + ckeb0 ckeb1 ckeb2 ckeb3 ckh0 ckh1 ckh2 ckh3 vdd vss
 
 * DRIVER SIZES
-* Widths in um, two fingers each. The ck, ckb, cke and ckeb lines each carry two bootstrap
-* switches, about 100 fF with wire, and each ckh line two hold switch gates, about 60 fF.
+* Widths in um, two fingers each, sized for 100 fF a line. Each ck and cke line carries two
+* bootstrap switches (about 30 fF with wire) and each ckb and ckeb line about 60 fF. Each
+* ckh line carries two 20 um hold clamps, about 85 fF with wire.
 .param wn_cke=6 wp_cke=12 $ about 100 ps edges at tt, fan-out 4 from nand2_2
 .param wn_ckeb=6 wp_ckeb=12
 .param wn_ck=6 wp_ck=12
