@@ -105,6 +105,13 @@ Hold buffer and bias
   2 pF. It is a two-stage Miller amplifier now.
 - **Enable switch.** A lone pfet could not pass pb (0.82 V) at ss, -40 C. It is
   a transmission gate.
+- **Test driver too slow for the tester windows, open.** Into 2 pF, about 24 % of
+  the previous window is still present after a 1.1 ns window, and the first
+  window after reset keeps about 38 % of the step from vicm. About 0.2 ns of each
+  window goes to the decode. The reads are static functions of the period's
+  sample, so this changes gain, but the driver needs about twice its bandwidth,
+  or longer windows, before the tester rows are built. Its input range at ff,
+  85 C starts at about 0.35 V rather than 0.15 V.
 
 Benches
 -------
