@@ -20,6 +20,7 @@ rsp inp_src inp 25
 rsn inn_src inn 25
 
 .save v(out0p) v(out0n) v(xdut.cke0)
+.options klu
 .tran 5p 60n 0 20p
 
 .control

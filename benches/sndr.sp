@@ -21,6 +21,7 @@ rsn inn_src inn 25
 
 .save v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 .save v(xdut.cke0) v(xdut.vcm) i(vdd)
+.options klu
 .tran 10p 395n 0 20p
 
 .control

@@ -52,6 +52,8 @@ XTM o0p o0n o0p o0n o0p o0n o0p o0n msel0 msel1 men trst vicm testp testn nb pb 
 CLP testp vss 2p
 CLN testn vss 2p
 
+.options klu
+
 .control
 tran 5p 240n
 meas tran hold_v0 find v(o0p) at=7.9n

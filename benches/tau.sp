@@ -38,6 +38,7 @@ rsp inp_drive inp 25
 rsn inn_drive inn 25
 
 .save v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(xdut.cke0) v(xdut.ckeb0)
+.options klu
 .tran 5p 70n 0 20p
 
 .control

@@ -1,4 +1,7 @@
-.subckt bootstrap_switch in out ck ckb vdd vss
+.subckt bootstrap_switch in out ck ckb gate top bot vdd vss
+
+* gate, top and bot are ports only so that a user simulated as a schematic can hang its
+* wire estimates on them. The drawn core gets them from extraction.
 
 * SWITCH
 * in takes the four inner diffusions of the eight fingers, to keep C_in low
@@ -6,9 +9,6 @@ XMsw out gate in vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=8 ad=20.88 as=20.88 
 
 * BOOT CAPACITOR
 XCboot top bot sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pF, about 8x the gate node
-Cbot bot vss 24f $ MIM bottom plate to substrate, estimate
-Cwell top vss 14f $ n-well of Mtop and Mpass, estimate
-Cw_gate gate vss 4f $ wire estimate
 
 * RECHARGE IN HOLD
 XMbot bot ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, to limit the in-to-vss draw while Min turns off

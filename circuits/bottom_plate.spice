@@ -1,8 +1,16 @@
 .subckt bottom_plate ap an bp bn vcm vicm cke ckeb ckh vdd vss
 
 * BOTTOM PLATE SWITCHES
-XSbp vcm bp cke ckeb vdd vss bootstrap_switch
-XSbn vcm bn cke ckeb vdd vss bootstrap_switch
+XSbp vcm bp cke ckeb gatep topp botp vdd vss bootstrap_switch
+XSbn vcm bn cke ckeb gaten topn botn vdd vss bootstrap_switch
+
+* SWITCH WIRE ESTIMATES
+Cbotp botp vss 24f $ boot MIM bottom plate to substrate
+Cbotn botn vss 24f
+Cwellp topp vss 14f $ n-well of Mtop and Mpass
+Cwelln topn vss 14f
+Cw_gatep gatep vss 4f
+Cw_gaten gaten vss 4f
 
 * HOLD CLAMPS
 * B floats, so the clamp's thermal noise reaches the buffer nearly whole, and its on

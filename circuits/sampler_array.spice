@@ -1,10 +1,10 @@
 .subckt sampler_array in a0 a1 a2 a3 b0 b1 b2 b3 ck0 ck1 ck2 ck3 ckb0 ckb1 ckb2 ckb3 vdd vss
 
 * INPUT SWITCHES
-XS0 in a0 ck0 ckb0 vdd vss bootstrap_switch
-XS1 in a1 ck1 ckb1 vdd vss bootstrap_switch
-XS2 in a2 ck2 ckb2 vdd vss bootstrap_switch
-XS3 in a3 ck3 ckb3 vdd vss bootstrap_switch
+XS0 in a0 ck0 ckb0 gate0 top0 bot0 vdd vss bootstrap_switch
+XS1 in a1 ck1 ckb1 gate1 top1 bot1 vdd vss bootstrap_switch
+XS2 in a2 ck2 ckb2 gate2 top2 bot2 vdd vss bootstrap_switch
+XS3 in a3 ck3 ckb3 gate3 top3 bot3 vdd vss bootstrap_switch
 
 * SAMPLING CAPACITORS
 * Bottom plate (c1) on the driven a node, top plate (c0) on the floating b node, to keep C_B small.
@@ -27,16 +27,5 @@ XC30 b3 a3 sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ unit 0.175 pF
 XC31 b3 a3 sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ unit 0.175 pF
 XC32 b3 a3 sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ unit 0.175 pF
 XC33 b3 a3 sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ unit 0.175 pF
-
-* WIRE LOADS
-Cw_in in vss 25f $ input line along four switches, estimate
-Cw_a0 a0 vss 22f $ four bottom plates to substrate and route, estimate
-Cw_a1 a1 vss 22f $ four bottom plates to substrate and route, estimate
-Cw_a2 a2 vss 22f $ four bottom plates to substrate and route, estimate
-Cw_a3 a3 vss 22f $ four bottom plates to substrate and route, estimate
-Cw_b0 b0 vss 8f $ top plate route, estimate
-Cw_b1 b1 vss 8f $ top plate route, estimate
-Cw_b2 b2 vss 8f $ top plate route, estimate
-Cw_b3 b3 vss 8f $ top plate route, estimate
 
 .ends sampler_array
