@@ -17,7 +17,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 20u
-xbias ibias vcm nb pb vdd vss hold_bias
+xbias ibias vcm nb pb ocm itest vdd vss hold_bias
 vvicm vicm_src 0 {vcm_in}
 rvicm vicm_src vicm 10
 xcvicm vicm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -19,15 +19,15 @@ vinn inn_src 0 pwl(0 {vcm_in+swing} {t0+15n} {vcm_in+swing} {t0+15.05n} {vcm_in-
 rsp inp_src inp 25
 rsn inn_src inn 25
 
-.save v(out0p) v(out0n) v(xdut.cke0)
+.save v(out0p) v(out0n) v(xdut.xth.cke0)
 .options klu
 .tran 5p 60n 0 20p
 
 .control
 * FIRST SAMPLING EDGE
 tran 10p 20n 0 20p
-meas tran track when v(xdut.cke0)=$&vhalf rise=1
-meas tran sampled when v(xdut.cke0)=$&vhalf fall=1 td=$&track
+meas tran track when v(xdut.xth.cke0)=$&vhalf rise=1
+meas tran sampled when v(xdut.xth.cke0)=$&vhalf fall=1 td=$&track
 let tbase = sampled
 set base = "$&tbase"
 let tstop = tbase + 38n
@@ -42,7 +42,7 @@ let cm = (v(out0p) + v(out0n)) / 2
 * RISING: POSITIVE SAMPLE AFTER THE NEGATIVE ONE
 let from = t0c + 19n
 let to = t0c + 21n
-meas tran edge_rise when v(xdut.cke0)=$&vhalf fall=1 from=$&from to=$&to
+meas tran edge_rise when v(xdut.xth.cke0)=$&vhalf fall=1 from=$&from to=$&to
 let tfinal = edge_rise + 7.4n
 meas tran final_rise find diff at=$&tfinal
 let error_rise = abs(diff - final_rise) / abs(final_rise)
@@ -54,7 +54,7 @@ meas tran out_cm_v find cm at=$&tread
 * FALLING: NEGATIVE SAMPLE AFTER THE POSITIVE ONE
 let from = t0c + 29n
 let to = t0c + 31n
-meas tran edge_fall when v(xdut.cke0)=$&vhalf fall=1 from=$&from to=$&to
+meas tran edge_fall when v(xdut.xth.cke0)=$&vhalf fall=1 from=$&from to=$&to
 let tfinal = edge_fall + 7.4n
 meas tran final_fall find diff at=$&tfinal
 let error_fall = abs(diff - final_fall) / abs(final_fall)

@@ -20,7 +20,11 @@ rsp inp_src inp 25
 rsn inn_src inn 25
 
 .save v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
-.save v(xdut.cke0) v(xdut.vcm) i(vdd)
+.save v(xdut.xth.cke0) v(xdut.xth.vcm) i(vdd)
+.save v(inp) v(inn) v(xdut.xth.xsp.gate0) v(xdut.xth.xsn.gate0) v(xdut.xth.xsp.gate1) v(xdut.xth.xsn.gate1)
+.save v(xdut.xth.xsp.gate2) v(xdut.xth.xsn.gate2) v(xdut.xth.xsp.gate3) v(xdut.xth.xsn.gate3)
+.save v(xdut.xth.xbp0.gatep) v(xdut.xth.xbp0.gaten) v(xdut.xth.xbp1.gatep) v(xdut.xth.xbp1.gaten)
+.save v(xdut.xth.xbp2.gatep) v(xdut.xth.xbp2.gaten) v(xdut.xth.xbp3.gatep) v(xdut.xth.xbp3.gaten)
 .options klu
 .tran 10p 395n 0 20p
 
@@ -29,7 +33,7 @@ run
 
 * FIRST COUNTED SAMPLING EDGE
 let edge = leadin + 1
-meas tran tfirst when v(xdut.cke0)=$&vhalf fall=$&edge
+meas tran tfirst when v(xdut.xth.cke0)=$&vhalf fall=$&edge
 let period = 10n
 let slot = 2.5n
 let tend = tfirst + reads * slot
@@ -80,10 +84,58 @@ print power_mw
 
 * VCM RIPPLE OVER ONE PERIOD (R2)
 let tone = tfirst + period
-meas tran vcm_pp pp v(xdut.vcm) from=$&tfirst to=$&tone
-meas tran vcm_mean avg v(xdut.vcm) from=$&tfirst to=$&tone
+meas tran vcm_pp pp v(xdut.xth.vcm) from=$&tfirst to=$&tone
+meas tran vcm_mean avg v(xdut.xth.vcm) from=$&tfirst to=$&tone
 let vcm_pp_mv = vcm_pp * 1e3
 print vcm_pp_mv
 print vcm_mean
+
+* GAP FROM S_B(K) OFF TO S_IN(K+1) CLOSING (R12)
+* S_b(k) is off once both its gates are below vcm + 0.3 V, and S_in(k+1) starts to close
+* when either of its gates passes its input + 0.3 V. Every complete period from channel 0's
+* second sample on, up to four, counts. Needs the saved vectors of the eight S_b gates, the
+* eight S_in gates, inp, inn and vcm.
+define gap_min(a, b) (a + b - abs(a - b)) / 2
+define gap_max(a, b) (a + b + abs(a - b)) / 2
+foreach gap_k 0 1 2 3
+  let gap_bp{$gap_k} = v(xdut.xth.xbp{$gap_k}.gatep) - v(xdut.xth.vcm)
+  let gap_bn{$gap_k} = v(xdut.xth.xbp{$gap_k}.gaten) - v(xdut.xth.vcm)
+  let gap_sp{$gap_k} = v(xdut.xth.xsp.gate{$gap_k}) - v(inp)
+  let gap_sn{$gap_k} = v(xdut.xth.xsn.gate{$gap_k}) - v(inn)
+  let gap{$gap_k}_ps = 1e6
+end
+let gap_tref = -1
+meas tran gap_tref when gap_bp0=0.3 fall=2
+let gap_periods = floor((time[length(time) - 1] - gap_tref - 3n) / 10n)
+if gap_periods > 4
+  let gap_periods = 4
+end
+if gap_tref < 0 or gap_periods < 1
+  echo "error: no complete period for the gap"
+end
+let gap_period = 0
+while gap_period < gap_periods
+  foreach gap_k 0 1 2 3
+    let gap_next = $gap_k + 1 - 4 * floor(($gap_k + 1) / 4)
+    set gap_j = "$&gap_next"
+    let gap_from = gap_tref + gap_period * 10n + $gap_k * 2.5n - 1.25n
+    let gap_offp = -1
+    let gap_offn = -1
+    let gap_onp = -1
+    let gap_onn = -1
+    meas tran gap_offp when gap_bp{$gap_k}=0.3 fall=1 td=$&gap_from
+    meas tran gap_offn when gap_bn{$gap_k}=0.3 fall=1 td=$&gap_from
+    meas tran gap_onp when gap_sp{$gap_j}=0.3 rise=1 td=$&gap_from
+    meas tran gap_onn when gap_sn{$gap_j}=0.3 rise=1 td=$&gap_from
+    if gap_offp < gap_from or gap_offn < gap_from or gap_onp < gap_from or gap_onn < gap_from
+      echo "error: gap edge of channel $gap_k not found"
+    end
+    let gap_here = (gap_min(gap_onp, gap_onn) - gap_max(gap_offp, gap_offn)) * 1e12
+    let gap{$gap_k}_ps = gap_min(gap{$gap_k}_ps, gap_here)
+  end
+  let gap_period = gap_period + 1
+end
+let gap_ps = gap_min(gap_min(gap0_ps, gap1_ps), gap_min(gap2_ps, gap3_ps))
+print gap0_ps gap1_ps gap2_ps gap3_ps gap_ps
 .endc
 .end

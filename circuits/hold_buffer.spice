@@ -7,6 +7,15 @@ XMP x pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=152 l=0.5 nf=19 ad=23.2 as=23.2 p
 * The body goes to out: M1 sits in its own p-well, so the gain stays near one.
 XM1 x in out out sky130_fd_pr__nfet_01v8_lvt w=78.2 l=0.35 nf=17 ad=12.01 as=12.01 pd=88.02 ps=88.02 $ 17 replica fingers at 21 uA, l for gm*ro
 
+* P-WELL JUNCTION
+* The p-well sits in a deep n-well at vdd, so out carries their junction. The drawn
+* well is 12.8 x 7.0 um: 17 fingers of 4.6/0.35 on 0.29 um strips (11.2 x 4.6 um), poly
+* heads above and below, a 0.41 um p-tap ring 0.27 um out and 0.13 um to the n-well ring.
+* As the kit's pw2dn (area=90 perim=40) it is about 34 fF at tt, but that model (rs = 900e-12)
+* breaks the operating point at ff_hot and leaves false currents of a few uA in
+* transients, so a MIM of the same value to vdd stands in until the well is drawn.
+XCW out vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
+
 * LEVEL SHIFT
 * A resistor at a fixed current sets X above the gate of M2, so the shift does not follow Vt.
 XRS x g2 vss sky130_fd_pr__res_high_po w=0.35 l=20.3 $ about 22k, 0.45 V at 20 uA

@@ -3,6 +3,7 @@
 namespace eval measure {
     variable pi [expr {acos(-1.0)}]
     variable channels 4
+    variable step_tolerance 10e-12
 }
 
 # INPUT FILES
@@ -213,40 +214,73 @@ proc measure::tau_from_reads {d1 d2 v1 v2 settled} {
     return $tau
 }
 
-# The tau record: lines d1 and d2 (the step delays, s), then "channelK v_pre v1 v2 v_settled" for each channel.
+# The tau record: d1 and d2 (the planned step delays, s), slot (s), "instants" (the four
+# channels' sampling instants in one period, for the skew), and for each channel
+# "channelK v_pre v1 v2 v_settled" and "timingK instant1 step1 instant2 step2", its sampling
+# instants and step midpoints in its two step slots. tau uses the delays as simulated, and a
+# step that is not where it was planned before its own channel's instant is an error.
 proc measure::tau_report {path} {
     variable channels
     variable pi
+    variable step_tolerance
     lassign [read_record $path] header samples
     if {[llength $samples] != 0} {
         error "$path has a bare number line"
     }
-    set d1 [header_value $header d1 $path]
-    set d2 [header_value $header d2 $path]
+    set planned [list [header_value $header d1 $path] [header_value $header d2 $path]]
+    set slot [header_value $header slot $path]
+    if {![dict exists $header instants] || [llength [dict get $header instants]] != $channels} {
+        error "$path needs an instants line with $channels values"
+    }
+    set instants [dict get $header instants]
     set result [dict create]
     set slowest -1.0
+    set fastest -1.0
+    set total 0.0
     set slowest_channel -1
     for {set channel 0} {$channel < $channels} {incr channel} {
-        set key channel$channel
-        if {![dict exists $header $key]} {
-            error "$path has no line for channel $channel"
+        foreach key [list channel$channel timing$channel] {
+            if {![dict exists $header $key]} {
+                error "$path has no $key line"
+            }
+            if {[llength [dict get $header $key]] != 4} {
+                error "$path: $key needs four values"
+            }
         }
-        set values [dict get $header $key]
-        if {[llength $values] != 4} {
-            error "$path: channel $channel needs v_pre v1 v2 v_settled"
-        }
-        lassign $values pre v1 v2 settled
+        lassign [dict get $header channel$channel] pre v1 v2 settled
+        lassign [dict get $header timing$channel] instant1 step1 instant2 step2
         if {abs($settled - $pre) < 1e-3} {
             error "$path: channel $channel saw no step"
         }
-        set tau [tau_from_reads $d1 $d2 $v1 $v2 $settled]
+        set delays [list [expr {$instant1 - $step1}] [expr {$instant2 - $step2}]]
+        foreach delay $delays plan $planned {
+            if {abs($delay - $plan) > $step_tolerance} {
+                error [format "%s: channel %d's step lies %.1f ps before its sampling instant, not %.1f ps" \
+                    $path $channel [expr {$delay * 1e12}] [expr {$plan * 1e12}]]
+            }
+        }
+        set tau [tau_from_reads {*}$delays $v1 $v2 $settled]
         dict set result tau${channel}_ps [expr {$tau * 1e12}]
+        set total [expr {$total + $tau}]
         if {$tau > $slowest} {
             set slowest $tau
             set slowest_channel $channel
         }
+        if {$fastest < 0 || $tau < $fastest} {
+            set fastest $tau
+        }
     }
+
+    # Skew of each channel's sampling instant against channel 0's plus k slots
+    set worst_skew 0.0
+    for {set channel 1} {$channel < $channels} {incr channel} {
+        set skew [expr {[lindex $instants $channel] - [lindex $instants 0] - $channel * $slot}]
+        dict set result skew${channel}_ps [expr {$skew * 1e12}]
+        set worst_skew [expr {max($worst_skew, abs($skew))}]
+    }
+    dict set result skew_ps [expr {$worst_skew * 1e12}]
     dict set result slowest_channel $slowest_channel
+    dict set result spread_pct [expr {100.0 * ($slowest - $fastest) * $channels / $total}]
     dict set result bw_ghz [expr {1e-9 / (2.0 * $pi * $slowest)}]
     return $result
 }

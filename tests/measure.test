@@ -30,20 +30,44 @@ proc sndr_record {name spurs {gains {1 1 1 1}} {offsets {0 0 0 0}} {count 128} {
     return $path
 }
 
+# Step response at delay d: one pole of tau, or with a second, faster pole.
+proc step_response {delay tau fast} {
+    if {$fast == 0} {
+        return [expr {1.0 - exp(-$delay / $tau)}]
+    }
+    expr {1.0 - ($tau * exp(-$delay / $tau) - $fast * exp(-$delay / $fast)) / ($tau - $fast)}
+}
+
 # Reads of a step from pre to step level through gain g and offset vos, for taus in seconds.
-proc tau_record {name taus {d1 50e-12} {d2 150e-12} {pre 0.3} {step 0.8} {gain 0.93} {offset -0.12}} {
+# Each channel's sampling instant is k slots after channel 0's plus its shift; the steps follow
+# each channel's own instant, or with follow 0 they sit at the unshifted instants.
+proc tau_record {name taus args} {
     global work
+    set options [dict merge {d1 50e-12 d2 150e-12 pre 0.3 step 0.8 gain 0.93 offset -0.12
+        shifts {0 0 0 0} follow 1 fast 0} $args]
+    dict with options {}
     set path [file join $work $name]
     set handle [open $path w]
-    puts $handle "d1 $d1\nd2 $d2"
+    puts $handle "d1 $d1\nd2 $d2\nslot 2.5e-9"
+    set instants {}
+    for {set channel 0} {$channel < [llength $taus]} {incr channel} {
+        lappend instants [format %.12g [expr {$channel * 2.5e-9 + [lindex $shifts $channel]}]]
+    }
+    puts $handle "instants [join [lrange [concat $instants 0 0 0 0] 0 3]]"
     set channel 0
     foreach tau $taus {
+        set shift [lindex $shifts $channel]
+        set instant1 [expr {10e-9 + $channel * 2.5e-9 + $shift}]
+        set instant2 [expr {$instant1 + 10e-9}]
+        set placed [expr {$follow ? $shift : 0.0}]
         set reads {}
-        foreach delay [list -1 $d1 $d2 1] {
-            set level [expr {$delay < 0 ? $pre : ($delay >= 1 ? $step : $step - ($step - $pre) * exp(-$delay / $tau))}]
+        foreach delay [list -1 [expr {$d1 + $shift - $placed}] [expr {$d2 + $shift - $placed}] 1] {
+            set level [expr {$delay < 0 ? $pre : ($delay >= 1 ? $step : $pre + ($step - $pre) * [step_response $delay $tau $fast])}]
             lappend reads [format %.12g [expr {$gain * $level + $offset}]]
         }
         puts $handle "channel$channel [join $reads]"
+        puts $handle [format "timing%d %.12g %.12g %.12g %.12g" $channel $instant1 \
+            [expr {$instant1 - $d1 - $shift + $placed}] $instant2 [expr {$instant2 - $d2 - $shift + $placed}]]
         incr channel
     }
     close $handle
@@ -128,12 +152,12 @@ test tau-known {60 ps is recovered within 1 % through a planted gain and offset}
 } -result 1
 
 test tau-falling-step {a falling step gives the same tau} -body {
-    set result [measure::tau_report [tau_record falling.txt {60e-12 60e-12 60e-12 60e-12} 50e-12 150e-12 0.8 0.3]]
+    set result [measure::tau_report [tau_record falling.txt {60e-12 60e-12 60e-12 60e-12} pre 0.8 step 0.3]]
     near [dict get $result tau3_ps] 60.0 0.6
 } -result 1
 
 test tau-delays-swapped {the delays given in the other order give the same tau} -body {
-    set result [measure::tau_report [tau_record swapped.txt {45e-12 45e-12 45e-12 45e-12} 150e-12 50e-12]]
+    set result [measure::tau_report [tau_record swapped.txt {45e-12 45e-12 45e-12 45e-12} d1 150e-12 d2 50e-12]]
     near [dict get $result tau1_ps] 45.0 0.45
 } -result 1
 
@@ -147,6 +171,33 @@ test tau-slowest-third {the slowest channel sets the bandwidth (slowest is chann
     list [dict get $result slowest_channel] [near [dict get $result bw_ghz] 2.2736 0.001]
 } -result {2 1}
 
+test tau-two-pole-shifted-instant {with a second pole, channel 2 sampling 40 ps late reads the same tau, because its steps follow its instant} -body {
+    set result [measure::tau_report [tau_record twopole.txt {50e-12 50e-12 50e-12 50e-12} fast 15e-12 shifts {0 0 40e-12 0}]]
+    list [near [dict get $result tau2_ps] [dict get $result tau0_ps] 1e-6] [near [dict get $result skew2_ps] 40.0 1e-6] \
+        [near [dict get $result spread_pct] 0.0 1e-6]
+} -result {1 1 1}
+
+test tau-two-pole-fixed-steps {steps placed from channel 0's instant would have moved tau2 by more than 1 % for that shift} -body {
+    set on_time [measure::tau_from_reads 50e-12 150e-12 [step_response 50e-12 50e-12 15e-12] [step_response 150e-12 50e-12 15e-12] 1.0]
+    set late [measure::tau_from_reads 50e-12 150e-12 [step_response 90e-12 50e-12 15e-12] [step_response 190e-12 50e-12 15e-12] 1.0]
+    expr {abs($late - $on_time) / $on_time > 0.01}
+} -result 1
+
+test tau-skew-worst-late {the worst skew is the largest magnitude (late channel first)} -body {
+    set result [measure::tau_report [tau_record skew_a.txt {60e-12 60e-12 60e-12 60e-12} shifts {0 20e-12 -35e-12 0}]]
+    list [near [dict get $result skew1_ps] 20.0 1e-6] [near [dict get $result skew2_ps] -35.0 1e-6] [near [dict get $result skew_ps] 35.0 1e-6]
+} -result {1 1 1}
+
+test tau-skew-worst-early {the worst skew is the largest magnitude (early channel first)} -body {
+    set result [measure::tau_report [tau_record skew_b.txt {60e-12 60e-12 60e-12 60e-12} shifts {0 -35e-12 20e-12 0}]]
+    list [near [dict get $result skew1_ps] -35.0 1e-6] [near [dict get $result skew_ps] 35.0 1e-6]
+} -result {1 1}
+
+test tau-spread {channels of 50, 51, 50 and 50 ps spread by 1/50.25 of the mean} -body {
+    set result [measure::tau_report [tau_record spread.txt {50e-12 51e-12 50e-12 50e-12}]]
+    near [dict get $result spread_pct] 1.99005 1e-4
+} -result 1
+
 # TAU BAD INPUT
 
 test tau-missing-file {a missing record fails} -body {
@@ -155,7 +206,7 @@ test tau-missing-file {a missing record fails} -body {
 
 test tau-missing-channel {a record with three channels fails} -body {
     run_script tau.tcl [tau_record three.txt {60e-12 60e-12 60e-12}]
-} -match glob -result {1 {*no line for channel 3*}}
+} -match glob -result {1 {*has no channel3 line*}}
 
 test tau-garbled {a non-number in a channel line fails} -body {
     run_script tau.tcl [file join $cases tau_garbled.txt]
@@ -168,6 +219,14 @@ test tau-no-step {a channel that saw no step fails} -body {
 test tau-overshoot {reads on both sides of the settled level fail} -body {
     run_script tau.tcl [file join $cases tau_overshoot.txt]
 } -match glob -result {1 {*from one side*}}
+
+test tau-steps-not-following {steps left at channel 0's instant plus k slots, with channel 2 sampling 40 ps late, fail} -body {
+    run_script tau.tcl [tau_record fixed.txt {50e-12 50e-12 50e-12 50e-12} shifts {0 0 40e-12 0} follow 0]
+} -match glob -result {1 {*channel 2's step lies 90.0 ps before its sampling instant, not 50.0 ps*}}
+
+test tau-missing-timing {a record without a channel's timing line fails} -body {
+    run_script tau.tcl [file join $cases tau_no_timing.txt]
+} -match glob -result {1 {*no timing1 line*}}
 
 test tau-prints-figures {the script prints name = number lines} -body {
     lassign [run_script tau.tcl [tau_record printed.txt {60e-12 60e-12 60e-12 60e-12}]] status output
