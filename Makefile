@@ -1,15 +1,19 @@
 SHELL := /bin/bash
 
 CONFIG := signoff/thistle.toml
-OUT := build/signoff/thistle
+CORE := signoff/thistle_core.toml
 TCLSH := tclsh
 
-.PHONY: all sndr test tcl-test signoff deps clean layout layout-plot
+# Crossed corners and the short bench of each block, run outside CI
+CROSSED := ss_cold_plow,ff_lv_hot,ff_cold,sf_lv_cold,fs_lv_cold,sf_hv_hot,fs_hv_hot
+CROSSED_BENCHES := tau settle noise_est stab bsw_stress test_path tm_entry
+
+.PHONY: all sndr test tcl-test signoff crossed deps clean layout layout-plot
 
 all: sndr
 
 # Main job: the whole front end's SNDR transient at the typical corner
-sndr: deps
+sndr: deps layout
 	signoff sim $(CONFIG) sndr --corner tt --out build/sim/sndr
 	@cat build/sim/sndr/spec/table.md 2>/dev/null || true
 
@@ -22,9 +26,17 @@ tcl-test: deps
 	@mkdir -p build
 	$(TCLSH) tests/run.tcl 2>&1 | tee build/tcl-test.log; exit $${PIPESTATUS[0]}
 
-signoff: deps
+# Both configurations run whole, the drawn core first; either failing fails the target.
+signoff: deps layout
 	@mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; exit $${PIPESTATUS[0]}
+	signoff run $(CORE) 2>&1 | tee build/signoff-core.log; core=$${PIPESTATUS[0]}; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; front=$${PIPESTATUS[0]}; \
+	exit $$(( core || front ))
+
+crossed: deps layout
+	signoff sim crossed/thistle_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed; \
+	  $(TCLSH) scripts/corner_table.tcl build/crossed/spec/values.csv signoff/thistle.limits.toml signoff/thistle.toml \
+	  > build/crossed/corners.md && cat build/crossed/corners.md
 
 # Tools the project needs and Debian can give; signoff, ngspice and the kit come with the machine.
 deps:
@@ -34,7 +46,7 @@ deps:
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
 
 # Drawn core: Magic writes the cells and the GDS into build/layout
-layout:
+layout: deps
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \

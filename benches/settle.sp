@@ -11,11 +11,14 @@
 .csparam vhalf={vdd/2}
 
 * INPUT: NEGATIVE FULL SCALE, POSITIVE FOR ONE PERIOD, THEN NEGATIVE AGAIN
-* Edges fall midway between channel 0's sampling edges.
-vinp inp_src 0 pwl(0 {vcm_in-swing} {t0+15n} {vcm_in-swing} {t0+15.05n} {vcm_in+swing}
-+ {t0+25n} {vcm_in+swing} {t0+25.05n} {vcm_in-swing})
-vinn inn_src 0 pwl(0 {vcm_in+swing} {t0+15n} {vcm_in+swing} {t0+15.05n} {vcm_in-swing}
-+ {t0+25n} {vcm_in-swing} {t0+25.05n} {vcm_in+swing})
+* The edges fall 2 ns before channel 0's sampling edges, inside its own track. A 50 ps
+* full-scale edge while channel 0 holds would kick the held node through the input line,
+* which a 96.875 MHz input, 65 times slower, does not.
+.param tin=2n
+vinp inp_src 0 pwl(0 {vcm_in-swing} {t0+20n-tin} {vcm_in-swing} {t0+20.05n-tin} {vcm_in+swing}
++ {t0+30n-tin} {vcm_in+swing} {t0+30.05n-tin} {vcm_in-swing})
+vinn inn_src 0 pwl(0 {vcm_in+swing} {t0+20n-tin} {vcm_in+swing} {t0+20.05n-tin} {vcm_in-swing}
++ {t0+30n-tin} {vcm_in-swing} {t0+30.05n-tin} {vcm_in+swing})
 rsp inp_src inp 25
 rsn inn_src inn 25
 

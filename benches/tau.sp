@@ -42,12 +42,12 @@ rsn inn_drive inn 25
 .save v(xdut.ck0) v(xdut.ck1) v(xdut.ck2) v(xdut.ck3) v(xdut.cke0) v(xdut.cke1) v(xdut.cke2) v(xdut.cke3)
 .save v(xdut.ckeb0) v(xdut.ckeb1) v(xdut.ckeb2) v(xdut.ckeb3)
 .options klu
-.tran 5p 80n 0 20p
+.tran 5p 150n 0 20p
 
 .control
 * RUN TO CHANNEL 3'S FIRST SAMPLING INSTANT
 stop when v(xdut.xbp3.gatep) > 2
-tran 5p 80n 0 20p
+tran 5p 150n 0 20p
 delete all
 stop when v(xdut.xbp3.gatep) < 1
 resume

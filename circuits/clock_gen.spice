@@ -27,10 +27,11 @@ Xclksample clk_in vss vss vdd vdd clk_sample sky130_fd_sc_hd__clkbuf_8
 Cw_clk_sample clk_sample vss 30f $ wire estimate, balanced to the four sampling gates
 
 * TRACK CLOCK
-* Tracks start on clk_track, one delay cell after clk, which keeps ck and cke 130 ps clear
-* of the previous channel's cke fall at ff. slot_start is high around the edge that starts
-* slot 0, in both modes.
-Xclktrack clk_in vss vss vdd vdd clk_track sky130_fd_sc_hd__clkdlybuf4s18_2
+* Tracks start on clk_track, one clkbuf_2 after clk, which keeps ck and cke 170 ps clear of
+* the previous channel's sampling edge at ff and leaves a 2.14 ns track at ss -40 C. The
+* delay cells swing too far between corners to do both. slot_start is high around the edge
+* that starts slot 0, in both modes.
+Xclktrack clk_in vss vss vdd vdd clk_track sky130_fd_sc_hd__clkbuf_2
 Cw_clk_track clk_track vss 20f $ wire estimate
 Xslotstart clk_retime in_slot3 rst_sync vss vss vdd vdd slot_start sky130_fd_sc_hd__dfrtn_1
 

@@ -107,3 +107,134 @@ bench or test is not built yet, the row says so.
      - Budgeted at 0.6 pF: 0.2 mA source or more, tau_buf at most 0.4 ns. The
        settling bench starts from the opposite full-scale sample.
      - ``settle`` at ss_cold and ss_hot (row hold_settle).
+
+Review of the first cut
+-----------------------
+
+After the first cut met every transistor row on the schematic, its waveforms,
+its mismatch run and its netlists were read once more for hazards that no row
+caught (R11 to R19). Two more cases came from a second reading of the plan
+(C1 and C2), and drawing the core raised three of its own (L1 to L3). Each is
+repaired and held by a row of ``signoff/thistle.toml`` or
+``signoff/thistle_core.toml`` where a number can hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - When S_in turned on, ck rose 130 to 150 ps before ckb fell, so the
+       boost started while Moff and Mbot still held the gate and bot low. Bot
+       dipped to -0.44 V and Mbot saw 2.37 V at ff_hot. An early device on ck
+       lifted top above vdd with the gate still at 0.
+     - costs margin (reliability)
+     - The boost starts on ckb through a local inverter (go). Mwait holds ctl
+       at vdd until then, Mearly is gone, Min is 8 um and Mcas 12 um.
+     - ``bsw_stress`` at ff_hot and ss_cold: rows bsw_stress (at most 2.1 V)
+       and bsw_junction (at least -0.2 V).
+   * - R12
+     - ck(k+1) rose about 50 ps before S_b(k)'s gate had fallen, so the next
+       channel's switching kicked the input while S_b(k) still conducted.
+     - costs margin
+     - The sampling edge comes straight from a shared clk, and the next track
+       starts one clkbuf_2 after clk.
+     - ``sndr`` prints the gap per channel (row sampling_gap, at least 100 ps
+       at every corner). ``tau`` prints it on every mismatch sample (row
+       sampling_gap_mismatch) and at the crossed corners.
+   * - R13
+     - Channel 0's tau read 0.3 to 1.1 % above the other three, because only
+       its reads followed a slot with another step delay.
+     - costs margin
+     - A lead-in slot before each group of reads, so every read slot follows a
+       slot with the same step delay.
+     - ``tau``: row tau_spread (nominal channels within 0.2 %) at every corner.
+   * - R14, C1
+     - The test driver kept about 24 % of the previous window after 1.1 ns.
+       That remainder carries the other channel's phase, so it shifts the
+       reported delays.
+     - blocks (tester rows)
+     - A faster driver (2.7 mA output stage), larger decode gates and lvt
+       transmission gates.
+     - ``test_path`` with a high channel after a low one and the reverse: rows
+       test_residue (at most 5 %) and test_read (at least 90 %) at tt and
+       ff_hot.
+   * - C2
+     - The driver's input was reset to vicm (first to vcm in the plan), 0.07 to
+       0.19 V above the held output common mode, so the first window spent
+       itself on a common-mode step.
+     - blocks (tester rows)
+     - The reset level is hold_bias's output common-mode reference (ocm, a new
+       port), with the mux open during trst.
+     - ``test_path`` prints the reset offset (-3.4 mV at tt) and row test_read.
+   * - R15
+     - The mismatch run judged channel 0 alone, and the steps of channels 1 to
+       3 were placed from channel 0's edge, which mismatch moves by tens of ps.
+     - blocks
+     - Each channel's steps are placed from its own sampling instant, found on
+       the same sample in the same run. Every channel is judged.
+     - Locked rows sigma_r to sigma_r3. Tcl test ``tau-two-pole-shifted-instant``.
+   * - R16
+     - Each channel's sampling edge came from its own flop, nand2, inverter and
+       driver: about 27 ps sigma of skew at ss_cold.
+     - costs margin
+     - One shared, buffered clk samples every channel through one hand-sized
+       gate and the driver.
+     - ``tau`` prints each channel's skew per sample: rows skew_sigma1 to
+       skew_sigma3 (at most 5 ps over the 30 samples).
+   * - R17
+     - Tester-mode entry shared the drivers' tail gates with pb, which biases
+       every hold buffer: pb jumped 0.36 V and vcm took 200 ns to return.
+     - blocks (tester rows)
+     - The drivers have their own 20 uA leg from ibias (itest), switched in
+       test_mux.
+     - ``tm_entry``: rows entry_pb, entry_vcm and entry_out (within 0.1 % from
+       20 ns after men).
+   * - R18
+     - No netlist carried the p-well to deep n-well junction of M1 and its
+       replica, about 34 fF on each output.
+     - costs margin
+     - The junction is sized from the well to be drawn (90 um^2, 40 um). The
+       kit's diode model does not simulate here (see the failure notes), so a
+       MIM of its value to vdd stands in.
+     - ``settle`` and ``stab`` with the stand-ins.
+   * - R19
+     - The stab figure used one end sample, so a loop still ringing could read
+       near 0 %.
+     - costs margin (check)
+     - The end level is the mean of the last 5 ns, and ripple and step are
+       judged on their own.
+     - ``stab``: rows stab_ripple and stab_step. The planted no_compensation
+       patch fails stability with the window ending at 30 ns and at 27.5 ns.
+   * - V1
+     - When the clocks start, the S_b bootstraps begin to draw from vcm. vcm
+       fell 160 mV and took 100 ns to return, and S_b's resistance follows vcm
+       through the body effect, so channels read at different times differed
+       by 0.7 % in tau.
+     - costs margin
+     - The vcm amplifier runs at 60 uA and the pass device at 0.6 mA standing.
+     - ``tau``: row tau_spread. ``stab`` holds the vcm loop's overshoot and
+       ripple.
+   * - L1
+     - In the first drawn array the held b nodes coupled 19 to 24 fF to each
+       other and up to 2.7 fF to other channels' a nodes.
+     - blocks
+     - Separate a and b wire groups with no crossings, vss shields in the gaps,
+       around the bars and between rows, and every b wire past every bar.
+     - ``thistle_core``: row b_coupling (at most 0.5 fF).
+   * - L2
+     - Reads taken when another channel's step arrives picked up a-a coupling
+       and spread the core's tau by channel (3.8 % at ss_cold).
+     - costs margin
+     - Shields between the a wires and the feed wires (a-a at most 4.2 fF), and
+       core_tau reads 4.6 ns after each instant.
+     - ``core_tau`` at every corner.
+   * - L3
+     - The extracted wiring adds about 10 ps to tau at ss_hot.
+     - costs margin
+     - None. The bandwidth row keeps about 9 % margin on the core alone.
+     - Row track_bw of ``thistle_core`` and of ``thistle`` on the extracted core.

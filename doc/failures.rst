@@ -26,11 +26,32 @@ Bootstrap switch
   while Min is still on, so 0.18 pC a cycle went from the input to vss. Mbot is
   w=1, which brings it to 0.15 pC. Open: most of this charge is drawn from vcm
   at the sampling instant, as a common-mode step.
-- **Edge overstress, open.** At the rising ck edge, ck couples into the control
-  node and lifts it about 0.1 V above vdd for about 20 ps, so Mpass and Mkeep see
-  1.91 V at tt and 2.07 V at ff_hot. At an input of 0.35 V the bottom plate dips
-  to -0.085 V at turn-on (1.88 V across Mstart at tt). A slower control edge or a
-  delayed local ck for Mearly are the candidates.
+- **Edge overstress.** At the rising ck edge, ck coupled into the control node
+  and lifted it about 0.1 V above vdd for about 20 ps, so Mpass and Mkeep saw
+  1.91 V at tt and 2.07 V at ff_hot. Fixed with the turn-on sequence below.
+- **Boost started before the discharge path let go.** ck rose 130 to 150 ps
+  before ckb fell, and Mstart turned Mpass on while Moff and Mbot still held the
+  gate and bot low. The crossing current pulled bot to -0.44 V at ff_hot, with
+  2.37 V across Mbot and 2.32 V gate-source on Mstart. Mearly, on ck, fought
+  Mbot and lifted top to 2.09 to 2.13 V with the gate at 0. The boost now starts
+  on ckb through a local inverter (go), and Mearly is removed.
+- **Precharge lifted bot before Mpass connected.** With ctl's pull-down gated by
+  mid, or by a ck and go stack, the precharge turned Min on and lifted top to
+  2.2 to 2.4 V first, and the step coupled ctl to 2.15 to 2.22 V. A faster go
+  inverter or a slower precharge deepened the bot dip to -0.22 to -0.28 V
+  instead. Min is 8 um, which holds bot while top tops up the gate.
+- **ctl floated after ck rose.** With Mrel off and the pull-down not yet on, the
+  ck edge coupled ctl to 2.07 to 2.09 V at ff_hot. Mwait, on go, holds ctl at
+  vdd.
+- **Mcas overstressed at turn-off.** At vcm 1.25 V (ss_cold) Moff pulls mid down
+  faster than Mcas discharges the gate, which still carries top through Mpass:
+  2.12 V on the first cut, 2.21 V with the stronger boost. Mcas is 12 um, which
+  gives 2.07 to 2.09 V.
+- **Top below vdd at the sampling edge.** With cke falling about 250 ps after
+  ckeb, Mrel no longer helped, and top fell 0.19 V below vdd at ff_hot. Mwait at
+  1 um brings it to -0.17 V. Open: Mpass can't turn off at turn-off while its
+  input sits above |Vtp|, which is always the case for S_b at vcm, so the boot
+  capacitor gives up top's charge every cycle and sets the -0.17 V figure.
 - **alpha below 0.92, open.** The eight-finger S_b puts its drain junction on B,
   and with an estimated 15 fF for the buffer gate alpha is 0.906. The measured
   buffer input is 23 fF. It lowers gain, not SNDR.
@@ -50,7 +71,26 @@ Clock generator
   flop, ckh gated by the ckb line and smaller gates bring it to 552.
 - **Non-overlap at ff.** The clkdlybuf4s15_2 delay cell gave only 131 ps between
   cke_(k-1) falling and cke_k rising at tt, which extrapolates to about 105 ps at
-  ff. clkdlybuf4s25_2 gives 184 ps at tt and 138 ps at ff.
+  ff. clkdlybuf4s25_2 gave 184 ps at tt and 138 ps at ff. The clock has been
+  rebuilt since (below).
+- **Skew from per-channel flops.** Each channel's sampling edge came from its own
+  retime flop, nand2, inverter and driver, about 27 ps sigma at ss_cold. It now
+  comes from one shared clk_sample (clkbuf_8) through one hand-sized gate and the
+  driver, with the channel's enable taken on the falling clk edge half a period
+  before. Over 8 samples at ss_cold the sigma was 3.2, 2.6 and 2.1 ps on the
+  first version of this clock (timing bench, schematic).
+- **Next channel closed while S_b was on.** The old gap at tt and ff_hot was
+  about -50 ps against vcm + 0.45 V. With the clk-timed sampling edge it is
+  several hundred ps at every corner run.
+- **Track shortened by the early sampling edge.** With the track still started
+  from the slot flop, ck to ckeb was 1.61 ns at ss_cold. Started one
+  clkdlybuf4s18_2 after clk it was 2.01 ns, and after clkdlybuf4s15_2 2.06 ns,
+  both short of 2.1 ns. The delay cells swing too much between corners: any
+  delay long enough for non-overlap at ff is too long at ss. A clkbuf_2 gives
+  2.14 ns at ss_cold and 172 ps from the previous channel's sampling edge at
+  ff_hot (tau bench, schematic). The non-overlap is now measured from that
+  sampling edge (ckeb rising), the instant the plan protects, rather than from
+  cke falling, which follows it by an inverter delay.
 - **Skew is numerical at large steps.** With a 20 ps maximum step the cke skew
   reads 0.05 to 0.2 ps, which vanishes at 2 to 5 ps. Skew is measured at 5 ps or
   less.
@@ -101,17 +141,59 @@ Hold buffer and bias
   overshoot of about 0.105 %, so more damping in the buffer loop is the next
   step. S_in only opens when ckb rises (0.65 ns after cke falls at ss_cold),
   and ckh follows ckb, so this sequencing takes about 0.8 ns of the 5 ns.
+- **Settling on the extracted core, open.** With the core extracted, hold_settle
+  reads 6.31 ns at ss_hot (4.94 ns on the schematic core, settle bench, same
+  circuits). Two things end it late. The held output drifts by about 1 mV from
+  4.4 to 7.4 ns after the edge, of which B gives 0.4 mV and the buffers the
+  rest, at the pace of the level shift's 22 kohm and 1.16 pF (25 ns). And when
+  channel 3's S_in turns on, about 6.2 ns after channel 0's edge at ss_hot, it
+  kicks the input line by 55 mV, which reaches the held a node through the
+  12 fF that the drawn switch puts between the input and a, and moves the output
+  by 0.5 mV. Attempts, each on the extracted core at ss_hot: the input edges
+  moved out of channel 0's hold into its own track (6.33 ns, kept, because a
+  50 ps full-scale edge while holding is not what the 96.875 MHz input does);
+  S_h at 40 and 60 um (5.91 and 5.74 ns, not kept, since they load the A node
+  and the ckh lines and do not reach 5 ns); pb and nb diodes at eight units
+  (6.33 ns, not kept). Next: a level shift that does not move with the output
+  level, and a shield between the input line and the a wires in the core.
 - **Slow test driver.** A five-transistor driver had a 0.8 ns time constant into
   2 pF. It is a two-stage Miller amplifier now.
 - **Enable switch.** A lone pfet could not pass pb (0.82 V) at ss, -40 C. It is
   a transmission gate.
-- **Test driver too slow for the tester windows, open.** Into 2 pF, about 24 % of
-  the previous window is still present after a 1.1 ns window, and the first
-  window after reset keeps about 38 % of the step from vicm. About 0.2 ns of each
-  window goes to the decode. The reads are static functions of the period's
-  sample, so this changes gain, but the driver needs about twice its bandwidth,
-  or longer windows, before the tester rows are built. Its input range at ff,
-  85 C starts at about 0.35 V rather than 0.15 V.
+- **Test driver too slow for the tester windows.** Into 2 pF, about 24 % of the
+  previous window was still present after a 1.1 ns window, and the first window
+  after reset kept about 38 % of the step from vicm. A second driver (0.8 mA into
+  2 pF) still left 28 to 30 %. The driver now has a 2.7 mA output stage, a
+  0.85 mA tail and a 0.41 pF Miller capacitor, the decode gates are drive 2 with
+  en from one nor2, and the transmission gates use lvt nfets at twice the size.
+  It leaves 2.5 % at tt. Its input is reset to ocm, the held output common mode.
+- **Decode and gates eat the window at ss, open.** At ss_cold the std-cell decode
+  takes 0.4 ns and the gates pass 0.85 V slowly, so test_path leaves 30 %
+  (ss_cold) and 67 % (ss_hot). The tester rows are judged at tt, and the
+  test_path rows hold at tt and ff_hot only.
+- **Driver error at the low end of its input range.** With the output nfet at
+  w=160 the follower error at 0.15 V was 18.7 mV (tt) and 33.6 mV (ss_hot).
+  Widening the mirror made it worse. An output nfet of w=240 gives at most
+  10.4 mV at every corner.
+- **Entry kick through ibias.** With an 8-unit test sink, its drain step at entry
+  moved pb by 3.9 mV and vcm by 1.5 mV about 40 ns later. With two units vcm was
+  still 0.101 % off. One unit gives 0.051 %. Open: the drivers now start from
+  20 uA, roughly 270 ns by estimate (not simulated), so the sequencer must wait
+  after men.
+- **Kit p-well junction model unusable in transients.** The kit's
+  pw2dn diode evaluates to a series resistance of about 10 pohm here (its
+  rs = 900e-12 meets an area in um^2). In a constant reverse bias it gave a false
+  transient current of 3.8 uA and 0 at DC, moved ocm by 13 mV, broke the
+  operating point of stab at ff_hot, stretched settle at ss_hot from 4.52 to
+  6.14 ns, and with KLU made the whole front end five to ten times slower. MIMs
+  of the junction's value (34 fF on each buffer output, 10 fF on the replica)
+  stand in for it. Open: a junction that simulates, or the drawn well.
+- **vcm start-up.** When the clocks start, the S_b bootstraps begin to draw
+  about 0.2 mA from vcm. With a 20 uA amplifier vcm fell 160 mV (tt) and took
+  about 100 ns to return, and S_b's resistance follows vcm through its body, so
+  in the tau bench channels read at different times differed by 0.7 %. The
+  amplifier runs at 60 uA and the pass device at 0.6 mA standing: vcm dips 70 mV
+  and settles in about 40 ns at ss_cold, with 0.3 % overshoot on the stab step.
 
 Benches
 -------
@@ -130,11 +212,93 @@ Benches
 - **Record cut short.** The first sndr run ended before the last read, so the
   last measure failed. The run is 395 ns and the deck stops with an error when
   the last read falls outside it.
-- **Channel 0 reads slowest, open.** On the nominal devices the tau bench gives
-  channel 0 a time constant 0.3 % (tt) to 1.1 % (ss_cold) above the other three
-  at every corner. Either the clock or the input sequence treats channel 0
-  differently, or the bench does. It is within the sigma_r row but not yet
-  explained.
+- **Channel 0 reads slowest.** On the nominal devices the first tau bench gave
+  channel 0 a time constant 0.3 % (tt) to 1.1 % (ss_cold) above the other three.
+  Only channel 0's reads followed a slot with another step delay (or none), and
+  its steps, like every channel's, were timed from channel 0's edge. See the
+  entries below.
+- **Steps timed from channel 0's edge.** The first tau bench placed every
+  channel's steps at channel 0's ckeb edge plus k x 2.5 ns. Mismatch moves each
+  channel's sampling instant by tens of ps, so channels 1 to 3 read delays that
+  were off by as much, and their spread over the mismatch run was 5 to 7 %. The
+  bench now takes each channel's own instant (S_b's gate falling through
+  vcm + 1.0 V) in the first period after reset, on the same device sample, and
+  places every later step from the instant of the slot it serves. The record
+  carries the instants and step times as simulated, tau uses those delays, and
+  a step more than 10 ps off its planned place is an error.
+- **One run in place of two.** The instants were found in a short first run
+  and the steps placed in a second run from time zero. The first run's coarser
+  time step put the steps up to 2.5 ps off, and it cost a quarter of the CPU.
+  The bench now stops its one run at channel 3's first sampling instant,
+  writes the step waveform into the source (alter) and resumes.
+- **Different history for channel 0.** Each channel's read followed the
+  previous channel's pulse, except channel 0's in each step period, which
+  followed a slot with another step delay or none. A lead-in slot before each
+  group of reads (slots 4 and 9) now gives every read slot a predecessor with
+  the same step delay.
+- **vcm still settling during the bench.** With the lead-in slots in place,
+  nominal channels still differed by 0.76 % at tt, the channel with the longest
+  time between its two reads being the slowest. vcm fell 160 mV when the clocks
+  started and took about 100 ns to return, and S_b's on-resistance follows vcm
+  through the body effect. A faster vcm loop brought the spread to 0.10 % at tt
+  on the first cut's schematic.
+- **Channels still apart, open.** On the final circuits with the drawn core
+  extracted, nominal channels differ by 0.28 % at tt and 1.12 % at ss_cold
+  against the 0.2 % the tau bench aims at (tau bench, one run each). Starting
+  the steps two periods later, once vcm has settled, gave 0.36 % and 0.86 % and
+  costs a third more CPU, so it was not kept. The three attempts (lead-in
+  slots, the faster vcm loop, the later steps) are recorded here, and the row
+  tau_spread stays on the pending list with its figures. The core alone spreads
+  0.13 % at tt (core_tau), so the rest comes from outside the core.
+- **Sampling instant proxy.** S_b's gate at vcm + 0.5 V is 40 ps after the
+  sample is actually taken at ss, -40 C, because S_b's source sits near 1.1 V
+  and its threshold with body effect is near 1 V there. A 30 ps step then saw
+  no response at all. The bench uses vcm + 1.0 V.
+- **Timing bench folded into tau.** A separate whole-front-end timing bench
+  took 4 to 5 minutes a corner at a 10 ps step, and its own 8 mismatch samples
+  duplicated the mismatch run. The tau bench, which runs at every corner and on
+  the 30 samples, now prints the skew, the track, the non-overlap and the
+  S_b to S_in gap as well.
 - **Floating B in .noise.** B's held level was set through 1 Tohm, and the off
   S_b's junction leakage pulled it to 0.06 V, where the buffer is off. A
   noiseless 10 Mohm sets it now.
+
+Drawn core
+----------
+
+- **Stale cells in a rebuilt layout.** A second ``make layout`` loaded the
+  ``.mag`` files saved by the first run and drew over them, which gave 32
+  implant overlaps, hundreds of licon errors, and failed DRC, LVS and pex.
+  ``make layout`` now deletes the old ``.mag`` and ``.gds`` files first.
+- **Unused gate contact below minimum area.** At l = 0.15 each finger's second
+  gate contact is an isolated 0.29 x 0.23 um metal1 pad (0.067 um^2), below the
+  0.083 um^2 minimum (met1.6): 132 errors in Magic, 44 in KLayout. The script
+  widens each unused pad to 0.52 x 0.23 um.
+- **Main switch too far from a p-tap.** The 72 um switch has no guard ring, and
+  with two pfets beside it Magic reported LU.2 in 8 places. The first upper-row
+  device is now an nfet, whose ring serves as the switch's p-tap.
+- **Held nodes coupled to each other.** In the first array routing four
+  unshielded b wires shared each gap at 0.8 um pitch. Extraction gave 19 to
+  24 fF between b nodes and up to 2.7 fF from another channel's a into a b node.
+  Separate a and b groups with no crossings and vss shields between wires and
+  around the bars bring b to b down to 0.38 fF and a to another channel's b to
+  0.03 fF. A metal4 vss line between rows removed the last 0.35 to 1.48 fF
+  between vertically adjacent top plates.
+- **Unequal b loads.** With each b wire stopping at its own bar, b to vss ranged
+  from 50.4 to 58.5 fF, about 1 % of gain between channels. Every b wire now runs
+  past all four bars: 93.4 to 93.7 fF in total on each b node.
+- **Reads timed on another channel's step.** core_tau read each b node 5 ns after
+  its instant, when channel k+2's step arrives, and that step reached a through
+  14 fF of a to a coupling: 3.8 % spread at ss_cold. Shields between the feed
+  wires and between the a wires (a to a at most 4.2 fF) and reads at 4.6 ns
+  bring the spread to 0.21 %.
+- **Via patches too close on shields.** Shields 0.3 um wide with 0.4 um via
+  patches broke metal3 spacing. Shields are now 0.34 um wide, keep their own
+  width at vias, and sit 0.7 um from each b wire.
+- **Feed channel over a taller upper device.** When Mcas grew to 12 um, the
+  switch cell's top edge was still taken from the main switch, and the feed
+  channel's metal2 shield crossed the upper devices' body vias (a3 shorted to
+  vss in LVS). The cell's top edge now comes from the tallest upper device.
+- **Planted fault also failed DRC.** Mirroring channel 1's units in place put
+  their MIM 0.6 um from the a wires (capm.11, capm.2b_a). Shifting the mirrored
+  units by 0.76 um keeps DRC clean, so only LVS catches the fault.
