@@ -224,8 +224,14 @@ Benches
   bench now takes each channel's own instant (S_b's gate falling through
   vcm + 1.0 V) in the first period after reset, on the same device sample, and
   places every later step from the instant of the slot it serves. The record
-  carries the instants and step times as simulated, tau uses those delays, and
-  a step more than 10 ps off its planned place is an error.
+  carries the instants and step times as simulated, and a step more than 10 ps
+  off its planned place is an error.
+- **Later instants are no correction.** tau first used the delays as simulated,
+  with each later instant taken from S_b's gate against vcm. On the 30 mismatch
+  samples those instants moved by 3 to 7 ps with vcm's start-up while the held
+  reads did not move, so the time constants split into two groups (58 and
+  63 ps) and sigma_r read 3.6 %. tau uses the planned delays now, and the same
+  records give sigma_r of 0.38 to 0.47 %. The later instants remain a check.
 - **One run in place of two.** The instants were found in a short first run
   and the steps placed in a second run from time zero. The first run's coarser
   time step put the steps up to 2.5 ps off, and it cost a quarter of the CPU.

@@ -217,8 +217,10 @@ proc measure::tau_from_reads {d1 d2 v1 v2 settled} {
 # The tau record: d1 and d2 (the planned step delays, s), slot (s), "instants" (the four
 # channels' sampling instants in one period, for the skew), and for each channel
 # "channelK v_pre v1 v2 v_settled" and "timingK instant1 step1 instant2 step2", its sampling
-# instants and step midpoints in its two step slots. tau uses the delays as simulated, and a
-# step that is not where it was planned before its own channel's instant is an error.
+# instants and step midpoints in its two step slots. tau uses the planned delays: the steps
+# are placed from each channel's own instant, and a step that lands more than the tolerance
+# away from its plan is an error. The instants of the later periods come from S_b's gate
+# against a moving vcm, so they are a check, not a correction.
 proc measure::tau_report {path} {
     variable channels
     variable pi
@@ -259,7 +261,7 @@ proc measure::tau_report {path} {
                     $path $channel [expr {$delay * 1e12}] [expr {$plan * 1e12}]]
             }
         }
-        set tau [tau_from_reads {*}$delays $v1 $v2 $settled]
+        set tau [tau_from_reads {*}$planned $v1 $v2 $settled]
         dict set result tau${channel}_ps [expr {$tau * 1e12}]
         set total [expr {$total + $tau}]
         if {$tau > $slowest} {
