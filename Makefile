@@ -4,7 +4,7 @@ CONFIG := signoff/thistle.toml
 CORE := signoff/thistle_core.toml
 TCLSH := tclsh
 
-# Crossed corners and the short bench of each block, run outside CI
+# Crossed corners and the short bench of each block, nominal devices, run outside CI
 CROSSED := ss_cold_plow,ff_lv_hot,ff_cold,sf_lv_cold,fs_lv_cold,sf_hv_hot,fs_hv_hot
 CROSSED_BENCHES := tau settle noise_est stab bsw_stress test_path tm_entry
 
@@ -34,7 +34,7 @@ signoff: deps layout
 	exit $$(( core || front ))
 
 crossed: deps layout
-	signoff sim crossed/thistle_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --out build/crossed; \
+	signoff sim crossed/thistle_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/crossed; \
 	  $(TCLSH) scripts/corner_table.tcl build/crossed/spec/values.csv signoff/thistle.limits.toml signoff/thistle.toml \
 	  > build/crossed/corners.md && cat build/crossed/corners.md
 

@@ -242,7 +242,7 @@ Benches
   followed a slot with another step delay or none. A lead-in slot before each
   group of reads (slots 4 and 9) now gives every read slot a predecessor with
   the same step delay.
-- **vcm still settling during the bench.** With the lead-in slots in place,
+- **vcm still settling during the bench.** With lead-in slots in place,
   nominal channels still differed by 0.76 % at tt, the channel with the longest
   time between its two reads being the slowest. vcm fell 160 mV when the clocks
   started and took about 100 ns to return, and S_b's on-resistance follows vcm

@@ -51,22 +51,33 @@ Choices
 Measured
 --------
 
-From the whole sign-off run on the schematic (tau bench, steps 30 and 100 ps
-before each sampling instant, read through the hold buffers):
+From the whole sign-off run with the drawn core extracted (tau bench: steps 30
+and 100 ps before each channel's own sampling instant, read through the hold
+buffers):
 
 ==========  ===============  ================  ===================================
-corner      tau, slowest     bandwidth         eq. 22 at 196.875 MHz, sigma_r 0.51 %
+corner      tau, slowest     bandwidth         eq. 22 at 196.875 MHz, sigma_r 0.47 %
 ==========  ===============  ================  ===================================
-tt          39.6 ps          4.02 GHz          73.4 dB
-ss_cold     49.9 ps          3.19 GHz          71.4 dB
-ss_hot      59.7 ps          2.67 GHz          69.8 dB
-ff_hot      33.9 ps          4.69 GHz          74.7 dB
+tt          49.5 ps          3.21 GHz          72.1 dB
+ss_cold     60.7 ps          2.62 GHz          70.3 dB
+ss_hot      76.3 ps          2.09 GHz          68.3 dB
+ff_hot      43.9 ps          3.62 GHz          73.1 dB
 ==========  ===============  ================  ===================================
 
-Over 30 fixed-seed mismatch samples at ss_cold, channel 0's tau is 49.7 ps with
-sigma_r = 0.51 %. That is above the 0.15 % expected from the switches alone,
-and part of it may be the bench's own numerical scatter. On the nominal devices
-the four channels differ by up to 1.1 % at ss_cold, and channel 0 reads slowest
-at every corner, which is not explained yet. At the slowest corner the closed form
-then gives a mean of 69.8 dB and about 66.6 dB for 90 % of parts at
-196.875 MHz. The extracted core, with its real wiring, has not been run yet.
+The drawn wiring adds about 10 ps at ss_hot: the core alone (core_tau) reads
+63.1 ps as a schematic and 72.9 ps extracted there, and the whole front end
+76.3 ps. That leaves 4 % against the 79.6 ps of the 2 GHz row, less than the
+budget of 65 ps planned. The input line (111 fF extracted) and about 33 fF
+between each a and b beyond the MIM model are the largest parts.
+
+Over 30 fixed-seed mismatch samples at ss_cold the four channels give sigma_r
+of 0.47, 0.46, 0.38 and 0.40 %, about 60.5 ps mean. At the slowest corner the
+closed form then gives a mean of 68.3 dB and about 65.1 dB for 90 % of parts at
+196.875 MHz, still above the 52 dB the sigma_r limit protects.
+
+The same samples give each channel's sampling skew against channel 0 plus k
+slots, from both S_b gates falling through vcm + 1.0 V in the first period:
+sigma_skew is 2.6, 3.0 and 2.6 ps for channels 1 to 3 (from -5.8 to +8.3 ps),
+within the 5 ps aimed at. At 196.875 MHz, 3 ps of skew alone limits SNDR to
+about 50 dB, so the skew calibration that follows still has work to do, over a
+range of about +-10 ps instead of +-100 ps.

@@ -19,7 +19,7 @@ to 85 C.
               └── channels 1..3       A_k ── S_h,k ── vicm (hold)
 
   clk, rst_n, tm ── clock_gen ── ck_k ckb_k (S_in)  cke_k ckeb_k (S_b)  ckh_k (S_h)  frame
-  ibias ── hold_bias ── vcm, nb, pb
+  ibias ── hold_bias ── vcm, nb, pb, ocm and itest (test driver reset level and bias)
 ```
 
 B_p - B_n holds minus the sampled input, so each side's buffer drives the other
@@ -28,86 +28,128 @@ fixed potential vcm.
 
 ## Results
 
-Figures from the schematic (transistors, no layout yet), made by the whole
-sign-off run (`signoff run signoff/thistle.toml`, as `make test` and CI run it)
-on the commit that carries this table. No figure here comes from the model or
-an extracted layout yet. Every row is judged at the corners of
+Figures from the whole sign-off run of both configurations (`make test`, as CI
+runs it) on a clean clone of this project. The drawn core (sampler_array, the
+positive-side switches and capacitors) is extracted by Magic, capacitance only,
+in every bench that holds it; every other block is simulated from its
+schematic with junction areas and wire estimates. No figure here comes from the
+model, which is not built yet. Rows are judged at the corners of
 `signoff/thistle.limits.toml`: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 passives high), ss_hot (ss, 1.62 V, 85 C, passives high) and ff_hot (ff,
-1.98 V, 85 C, passives low).
+1.98 V, 85 C, passives low). The crossed corners are in `doc/corners.rst`.
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| sndr_tt | 75.7 dB | >= 48 dB | tt | schematic |
-| sndr | 71.6 dB | >= 48 dB | ff_hot | schematic (the row asks for the extracted core, not drawn yet) |
-| track_bw | 2.67 GHz (tau 59.7 ps) | >= 2 GHz | ss_hot | schematic (the row asks for the extracted core) |
-| sigma_r | 0.51 % | <= 2 % | ss_cold, 30 samples | schematic (the row asks for the extracted core) |
-| hold_settle | 4.51 ns | <= 5 ns | ss_hot | schematic |
-| noise | 271 uV | <= 300 uV | ff_hot, 85 C | schematic, .noise estimate |
-| power | 8.61 mW | <= 13 mW | tt | schematic |
-| stability | 7.8 % | <= 10 % | ss, -40 C | schematic |
-| sndr_196 (stretch) | 75.5 dB | >= 54 dB | tt | schematic |
+| sndr_tt | 77.2 dB | >= 48 dB | tt | extracted core |
+| sndr | 73.7 dB | >= 48 dB | ff_hot | extracted core |
+| track_bw | 2.09 GHz (tau 76.3 ps) | >= 2 GHz | ss_hot | extracted core |
+| sigma_r to sigma_r3 | 0.47, 0.46, 0.38, 0.40 % | <= 2 % | ss_cold, 30 samples | extracted core |
+| hold_settle | **6.57 ns, unmet** | <= 5 ns | ss_cold (6.34 ns at ss_hot) | extracted core |
+| noise | 268 uV | <= 300 uV | ff_hot, 85 C | schematic, .noise estimate |
+| power | 9.89 mW | <= 13 mW | tt | extracted core |
+| stability | 9.03 % | <= 10 % | ss, -40 C | schematic |
+| sndr_196 (stretch) | 78.7 dB | >= 54 dB | tt | extracted core |
+| track_bw of the core alone (thistle_core) | 2.18 GHz | >= 2 GHz | ss_hot | extracted core |
 | model_sndr, model_mc | not built | | | model |
 | tester_delay, seq_* | not built | | | |
 
+The project's own rows, from the same run:
+
+| row | figure | limit | worst corner | source |
+|---|---|---|---|---|
+| sampling_gap (S_b(k) off to S_in(k+1) closing) | 265 ps | >= 100 ps | ff_hot | extracted core |
+| sampling_gap_mismatch | 707 ps | >= 100 ps | ss_cold, 30 samples | extracted core |
+| skew_sigma1 to skew_sigma3 | 2.6, 3.0, 2.6 ps | <= 5 ps | ss_cold, 30 samples | extracted core |
+| track_time | 2.12 ns | >= 2.1 ns | ss_cold | extracted core |
+| nonoverlap (from the previous sampling edge) | 184 ps | >= 100 ps | ff_hot | extracted core |
+| tau_spread (nominal channels) | **1.02 %, unmet** | <= 0.2 % | ss_hot | extracted core |
+| bsw_stress, bsw_junction | 2.09 V, -0.17 V | <= 2.1 V, >= -0.2 V | ss_cold, ff_hot | schematic |
+| stab_ripple, stab_step | 0.67 %, 7.2 % | <= 1 %, <= 33 % | ss, ff_hot | schematic |
+| driver_range | 10.4 mV | <= 25 mV | ss, 85 C | schematic |
+| entry_pb, entry_vcm, entry_out | 0.020, 0.076, 0.015 % | <= 0.1 % | ss_hot, ff_hot | schematic |
+| test_residue, test_read | 2.62 %, 96.7 % | <= 5 %, >= 90 % | ff_hot, tt | schematic |
+| b_coupling (thistle_core) | 0.38 fF | <= 0.5 fF | | extracted core |
+
 Per corner, from the same run:
 
-| corner | SNDR (dB) | SFDR (dB) | tau, slowest (ps) | noise (uV, 85 C) | power (mW) | held out common mode (V) |
-|---|---|---|---|---|---|---|
-| tt | 75.7 | 76.1 | 39.6 | 262 | 8.61 | 0.455 to 0.466 |
-| ss_cold | 74.7 | 75.0 | 49.9 | 256 | 6.56 | 0.478 to 0.488 |
-| ss_hot | 74.8 | 75.5 | 59.7 | 256 | 7.08 | 0.516 to 0.527 |
-| ff_hot | 71.6 | 72.3 | 33.9 | 271 | 10.97 | 0.411 to 0.422 |
+| corner | SNDR (dB) | SFDR (dB) | tau, slowest (ps) | noise (uV, 85 C) | power (mW) | held out common mode (V) | gap (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 77.2 | 79.3 | 49.5 | 260 | 9.89 | 0.461 to 0.462 | 357 |
+| ss_cold | 76.9 | 79.6 | 60.7 | 254 | 7.46 | 0.481 to 0.483 | 651 |
+| ss_hot | 78.9 | 83.6 | 76.3 | 254 | 8.10 | 0.523 to 0.525 | 564 |
+| ff_hot | 73.7 | 77.2 | 43.9 | 268 | 12.63 | 0.418 to 0.419 | 265 |
 
 The transient is noiseless, as the SNDR rows ask, and runs on the nominal
 devices, so these SNDR figures hold distortion and settling only. Mismatch is
-judged by the sigma_r row.
+judged by the sigma_r rows, and the sampling skew and gap on the same 30
+samples. On those samples the shortest track is 2.07 ns, which no row judges.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and
 its devices are silent in transient, so `benches/noise_est.sp` adds the
 integrated .noise of the track network at the moment S_b opens to that of the
 held network (S_h, Cs and the hold buffers into 0.5 pF) referred to the input.
 
-Rows not met, and parts not built yet, are listed in `signoff/pending` with
-their reasons.
+Two rows are unmet and stand in `signoff/pending` with three recorded attempts
+each (`doc/failures.rst`): hold settling on the extracted core, and the 0.2 %
+agreement of nominal channels that the tau bench aims at. The parts not built
+yet (model, tester sequencer and fit, datasheet, two planted faults) are listed
+there too.
 
 ## Set-up and use
 
-On a machine with the SKY130 kit under `$PDK_ROOT`, ngspice and signoff:
+On a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen,
+KLayout and signoff:
 
 ```
 make          # main job: the whole front end's SNDR transient at tt, with its table
-make test     # Tcl tests, the whole sign-off run, then signoff/pending
+make test     # Tcl tests, the drawn core, the whole sign-off run of both configurations, then signoff/pending
 ```
 
-Both install tclsh (Debian's tcl package) when it is missing. `.ci/run` calls
-`make test` and prints the count of the project's own tests last.
+Both install tclsh (Debian's tcl package) when it is missing, and both draw the
+core first (`make layout`, Magic Tcl into `build/layout`). `.ci/run` calls
+`make test` and prints each configuration's verdict and the count of the
+project's own tests last. `make crossed` runs the short benches at the crossed
+corners (`doc/corners.rst`), and `make layout-plot` redraws
+`doc/sampler_array_layout.png` from the built GDS with `layout/plot_layout.py`.
 
 The project needs `signoff`, the sign-off command on this machine, which runs
 every bench at every corner and mismatch sample and holds each figure to the
 specification. Its last line is the verdict: only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff/thistle_core.toml` (kind analog) signs off the drawn core alone: DRC in
+KLayout's deck and in Magic, LVS, extraction, its bandwidth row and the planted
+layout fault. `signoff/thistle.toml` (kind models) holds every row of the
+specification on the whole front end.
 
 ## Contents
 
 | folder | what |
 |---|---|
-| `circuits/` | one block a file, hand-written SPICE: bootstrap_switch, sampler_array, bottom_plate, clock_gen, hold_buffer, hold_bias, test_mux, and the top level thistle |
-| `benches/` | plain ngspice decks: sndr, tau, settle, noise_est, stab |
-| `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`) and the track time constant (`tau.tcl`) |
-| `tests/` | tcltest cases for the measurement code (inputs in `tests/cases/`) and the planted faults that signoff applies to a copy (`tests/faults/`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | sizing against bandwidth mismatch (`sizing.rst`), design review (`design_review.rst`) and design failure notes (`failures.rst`) |
+| `circuits/` | one block a file, hand-written SPICE: bootstrap_switch, sampler_array, bottom_plate, clock_gen, hold_buffer, hold_bias, test_mux; the levels above are track_hold (everything but the test multiplexer) and the top level thistle |
+| `layout/` | `sampler_array.tcl` (the drawn core from the kit's device generators), `coupling.tcl` (largest extracted coupling into a held node), `plot_layout.py` (the layout picture) |
+| `benches/` | plain ngspice decks and their rigs (`rig.inc`, `front_end.inc`, `track_hold.inc`) |
+| `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`), the track time constant and skew (`tau.tcl`), the crossed-corner table (`corner_table.tcl`) |
+| `tests/` | tcltest cases for the Tcl code (inputs in `tests/cases/`) and the planted faults that signoff applies to a copy (`tests/faults/`) |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `crossed/` | the crossed-corner configuration, outside CI |
+| `doc/` | sizing against bandwidth mismatch (`sizing.rst`), design review (`design_review.rst`), design failure notes (`failures.rst`), crossed corners (`corners.rst`) and the core's layout (`sampler_array_layout.png`) |
 
 ## Benches
 
-| bench | what it does | figures |
-|---|---|---|
-| sndr | whole front end, clk through 50 ohm with 50 ps edges, reset from time zero, four periods of lead-in, then 128 coherent reads, each channel read 7.0 ns after its sampling edge | sndr_db, sfdr_db, gain and offset per channel (untrimmed), power_mw, out_cm_min and out_cm_max, vcm_pp_mv |
-| tau | whole front end with input steps 30 and 100 ps before each channel's sampling instant, plus the pre-step and settled levels, in four periods | tau0_ps to tau3_ps, bw_ghz of the slowest channel |
-| settle | channel 0 sampling positive full scale after negative full scale, and the reverse | settle_ns (the worse), out_cm_v |
-| noise_est | .noise of the track and held networks, both sides | track_uv, buffer_uv, noise_uv |
-| stab | 10 mV steps into the hold buffer (from a held Cs, into 0.5 pF), the test driver (into 2 pF) and the vcm loop | overshoot_pct (the worst) and each one |
+CPU time is one core's per run, from the run above on 8 cores.
 
-The sndr transient (395 ns) takes 8 to 10.5 minutes of one core at tt, and the
-whole sign-off run about 25 minutes on 8 cores.
+| bench | what it does | figures | runs | CPU a run |
+|---|---|---|---|---|
+| sndr | whole front end, clk through 50 ohm with 50 ps edges, reset from time zero, four periods of lead-in, then 128 coherent reads, each channel read 7.0 ns after its sampling edge | sndr_db, sfdr_db, gain and offset per channel (untrimmed), power_mw, out_cm_min and out_cm_max, vcm_pp_mv, gap0_ps to gap3_ps and gap_ps | 5 | 7 to 11 min |
+| tau | track and hold without the test multiplexer; steps placed from each channel's own sampling instant (found in the same run), with lead-in slots so every read follows the same input history; pre-step and settled levels | tau0_ps to tau3_ps, bw_ghz, spread_pct, skew1_ps to skew3_ps, track_ns, nonoverlap_ps, gap_ps | 34 | 1.6 min |
+| settle | channel 0 sampling positive full scale after negative full scale, and the reverse; the input edges fall in channel 0's own track | settle_ns (the worse), out_cm_v | 2 | 2 min |
+| noise_est | .noise of the track and held networks, both sides | track_uv, buffer_uv, noise_uv | 4 | seconds |
+| stab | 10 mV steps into the hold buffer (from a held Cs, into 0.5 pF), the test driver (into 2 pF) and the vcm loop, both temperature ends; end level the mean of the last 5 ns | overshoot_pct, ripple_pct, step_error_pct, range_error_mv | 8 | 1 min |
+| bsw_stress | channel 0's four bootstrap switches with their real loads and clock_gen's edges, full scale at both input common-mode ends | stress_v, junction_v | 2 | 3 min |
+| test_path | the test multiplexer and drivers reading four held channels into 2 pF in 1.1 ns windows | residue_pct, read_pct, reset_offset_mv | 2 | 10 s |
+| tm_entry | hold_bias, eight held buffers and test_mux with men stepped | pb_entry_pct, vcm_entry_pct, out_entry_pct | 4 | 20 s |
+| core_tau (thistle_core) | the drawn core alone from 25 ohm, each b through a bottom-plate switch to vcm | bw_ghz | 4 | under 1 min |
+| core_coupling (thistle_core) | the extracted netlist read by `layout/coupling.tcl` | b_coupling_ff | 1 | seconds |
+
+The whole run took about 130 CPU-minutes (tau 54, sndr 43), over the 100 that
+were aimed at; on a 2-core machine it would take about 65 minutes.
