@@ -249,8 +249,9 @@ Benches
   through the body effect. A faster vcm loop brought the spread to 0.10 % at tt
   on the first cut's schematic.
 - **Channels still apart, open.** On the final circuits with the drawn core
-  extracted, nominal channels differ by 0.28 % at tt and 1.12 % at ss_cold
-  against the 0.2 % the tau bench aims at (tau bench, one run each). Starting
+  extracted, nominal channels differ by 0.22 % (tt), 0.77 % (ss_cold), 1.02 %
+  (ss_hot) and 0.11 % (ff_hot) against the 0.2 % the tau bench aims at (whole
+  sign-off run). Starting
   the steps two periods later, once vcm has settled, gave 0.36 % and 0.86 % and
   costs a third more CPU, so it was not kept. The three attempts (lead-in
   slots, the faster vcm loop, the later steps) are recorded here, and the row
