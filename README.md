@@ -28,8 +28,9 @@ fixed potential vcm.
 
 ## Results
 
-Figures from the whole sign-off run of both configurations (`make test`, as CI
-runs it) on a clean clone of this project. The drawn core (sampler_array, the
+Figures from the whole sign-off run of both configurations (`.ci/run`, which
+calls `make test`) on a clean clone of commit d433ec2; the commits after it
+change notes and the pending list only. The drawn core (sampler_array, the
 positive-side switches and capacitors) is extracted by Magic, capacitance only,
 in every bench that holds it; every other block is simulated from its
 schematic with junction areas and wire estimates. No figure here comes from the
@@ -151,5 +152,6 @@ CPU time is one core's per run, from the run above on 8 cores.
 | core_tau (thistle_core) | the drawn core alone from 25 ohm, each b through a bottom-plate switch to vcm | bw_ghz | 4 | under 1 min |
 | core_coupling (thistle_core) | the extracted netlist read by `layout/coupling.tcl` | b_coupling_ff | 1 | seconds |
 
-The whole run took about 130 CPU-minutes (tau 54, sndr 43), over the 100 that
-were aimed at; on a 2-core machine it would take about 65 minutes.
+The whole run took 128 CPU-minutes and 23.5 minutes on 8 cores (tau about 54,
+sndr about 43), over the 100 CPU-minutes that were aimed at; on a 2-core machine
+it would take about 65 minutes.
