@@ -72,5 +72,11 @@ print settle_rise_ns
 print settle_fall_ns
 print settle_ns
 print final_rise
+
+* WAVEFORM FOR THE DATASHEET
+* The rising step's error against its final value, from its sampling edge.
+echo "edge $&edge_rise" > settle_wave.txt
+echo "final $&final_rise" >> settle_wave.txt
+wrdata settle_diff.txt diff
 .endc
 .end

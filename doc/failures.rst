@@ -309,3 +309,31 @@ Drawn core
 - **Planted fault also failed DRC.** Mirroring channel 1's units in place put
   their MIM 0.6 um from the a wires (capm.11, capm.2b_a). Shifting the mirrored
   units by 0.76 um keeps DRC clean, so only LVS catches the fault.
+
+Tester sequencer
+----------------
+
+- **Select outputs too slow at the slow corner.** The reader takes testp - testn
+  at the clk edge that ends each window, so trst, msel0 and msel1 must settle
+  within the half period in which they open a window. In the first cut they came
+  from flops behind the clock tree (0.52 ns of tree, 0.89 ns clock-to-output of
+  dfrtn_1, 0.34 ns of XOR for msel0) and arrived 1.34 to 1.76 ns after their
+  edge at ss, 1.60 V, 100 C against 1.125 ns at 45 % duty: setup slack -0.63 ns.
+- **Window edges taken from clk through muxes.** Each output was a registered
+  level selected by clk, with the level for the next phase taken from a
+  falling-edge flop. Every mux input must still settle within half a period of
+  an edge launched through the tree, and the tree builder put the mux selects
+  into the tree behind an extra root buffer: -0.90 ns at slow. The form cannot
+  beat a plain register.
+- **Fix: the window registers on the clk port.** trst and msel1 are plain
+  rising-edge registers fed from levels computed a slot ahead, and msel0 is one
+  NOR of a registered level and clk. Before clock tree synthesis the flow's hook
+  (``flow/port_stage.tcl``) moves these registers, the msel0 gate and every
+  register that frame reaches onto a net of their own, and after the tree
+  ``flow/port_stage_join.tcl`` puts them on the clk port and repairs. Setup slack
+  is +0.14 ns at slow and +0.81 ns at fast, hold +0.04 and +0.02 ns, with no
+  route violation. Nine clock pins and the gate load the clk port directly
+  (about 47 fF), and the constraints give clk no driving cell, so a weak clk
+  driver eats into the 0.14 ns.
+- **Icarus and $isunknown.** ``$isunknown({a, b})`` returned 1 for known
+  values, so the reset test reduces with XOR and compares with 1'bx instead.
