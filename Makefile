@@ -17,6 +17,12 @@ sndr: deps layout
 	signoff sim $(CONFIG) sndr --corner tt --out build/sim/sndr
 	@cat build/sim/sndr/spec/table.md 2>/dev/null || true
 
+# Real-number model against block simulations of the front end at the typical corner
+.PHONY: model
+model: deps layout
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	@cat build/model/spec/table.md 2>/dev/null || true
+
 test: deps tcl-test signoff
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -42,8 +48,9 @@ crossed: deps layout
 deps:
 	@command -v $(TCLSH) >/dev/null && echo 'package require tcltest' | $(TCLSH) >/dev/null 2>&1 || \
 	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl >/dev/null; }
-	@for tool in signoff ngspice; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice magic iverilog vvp openroad yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "missing flow: FLOW_HOME/Makefile"; exit 1; }
 
 # Drawn core: Magic writes the cells and the GDS into build/layout
 layout: deps
@@ -55,8 +62,42 @@ layout: deps
 	@test -s build/layout/sampler_array.gds
 	@tail -n 1 build/layout/magic.log
 
+# Tester bench at both ends of the clk duty range (R5), nominal devices; the table is kept when rows fail
+.PHONY: tester-duty
+tester-duty: deps layout
+	signoff sim $(CONFIG) tester -j 1 --corner tt --samples 0 --at duty=0.45,0.55 --out build/tester-duty; status=$$?; \
+	  cat build/tester-duty/spec/table.md 2>/dev/null || echo "no table in build/tester-duty"; exit $$status
+
+# Datasheet plots (doc/plots) from a whole signoff run's folder, with Debian's gnuplot-nox
+RUN ?= build/signoff/thistle
+.PHONY: plots
+plots: deps
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	$(TCLSH) scripts/plots.tcl $(RUN) build/plots doc/plots
+
 layout-plot: layout
 	$$PYTHON_EXE layout/plot_layout.py build/layout/sampler_array.gds build/layout/sampler_array_layout.png
 
 clean:
 	rm -rf build
+
+# Tester sequencer: the stock OpenROAD flow, and its routed netlist in the sequencer's bench
+SEQ_NETLIST := build/flow/results/sky130hd/sequencer/base/6_final.v
+SC_VERILOG := $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: flow seq-netlist
+
+flow: deps
+	$(TCLSH) flow/run_flow.tcl build/flow
+
+$(SEQ_NETLIST): rtl/sequencer.sv $(wildcard flow/*)
+	$(TCLSH) flow/run_flow.tcl build/flow
+
+# Zero-delay check through the kit's Verilog models. The netlist comes last, so that it
+# takes their timescale.
+seq-netlist: deps $(SEQ_NETLIST)
+	@mkdir -p build/seq-netlist
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/seq-netlist/seq_bench.vvp benches/seq_bench.sv \
+	  model/thistle_model.sv $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v $(SEQ_NETLIST)
+	vvp -n build/seq-netlist/seq_bench.vvp | tee build/seq-netlist/seq_bench.txt; exit $${PIPESTATUS[0]}
+	@grep -qx 'failures = 0' build/seq-netlist/seq_bench.txt

@@ -145,6 +145,26 @@ foreach k 0 1 2 3
   unlet fallp1 falln1 fallp2 falln2 fallset step1 step2 vpre vone vtwo vset
 end
 
+* STEADY SAMPLING DELAYS
+* The first period's instants still carry the start-up of the clocks, so every channel's
+* delay is also taken in period 3, from the clk source edge (n x 2.5 ns + 25 ps) that ends its
+* slot. A delay near 0.5 ns keeps femtoseconds in the six digits that echo prints.
+let steady = 0 * vector(4)
+foreach k 0 1 2 3
+  let gatep = v(xdut.xbp{$k}.gatep) - v(xdut.vcm)
+  let gaten = v(xdut.xbp{$k}.gaten) - v(xdut.vcm)
+  meas tran steadyp when gatep=1.0 fall=4 td=$&trel
+  meas tran steadyn when gaten=1.0 fall=4 td=$&trel
+  let instant = (steadyp + steadyn) / 2
+  let steady[$k] = instant - floor((instant - 25p) / 2.5n) * 2.5n - 25p
+  unlet steadyp steadyn
+end
+let steady0 = steady[0]
+let steady1 = steady[1]
+let steady2 = steady[2]
+let steady3 = steady[3]
+echo "steady_delays $&steady0 $&steady1 $&steady2 $&steady3" >> tau_reads.txt
+
 * TRACK AND NON-OVERLAP AT THE CLOCK LINES
 * Track: ck_k rising to ckeb_k rising, the sampling edge. Non-overlap: cke_k and ck_k rising
 * after channel k-1's sampling edge, ckeb_(k-1) rising. Both are taken in the second period.

@@ -46,8 +46,8 @@ bench or test is not built yet, the row says so.
      - blocks
      - Cs is 0.7 pF, Ron(S_in) at most 25 ohm, Ron(S_b) at most 20 ohm, and
        C_in at most 0.25 pF: 62.7 ps at cap high.
-     - ``tau`` at every corner (row track_bw). The extracted core is not drawn
-       yet.
+     - ``tau`` at every corner on the extracted core (row track_bw), and
+       ``core_tau`` on the core alone (``signoff/thistle_core.toml``).
    * - R4
      - With the test multiplexer on the floating B node, each read overwrites
        70 % of the sample. On out_k, 2 pF through 200 ohm keeps 4 to 54 % of the
@@ -57,16 +57,19 @@ bench or test is not built yet, the row says so.
        the driver's input is reset before each period's first window. The
        reset level is vicm rather than vcm, because vcm lies above the out
        window.
-     - ``stab`` runs the test driver into 2 pF. The tester bench and its Tcl
-       test with a planted memory term are not built yet.
+     - ``stab`` runs the test driver into 2 pF. The tester bench compares each
+       channel's delay with the normal-mode reference on three mismatch samples
+       (row tester_delay), and ``tests/tester.test`` holds a record with a
+       planted memory term.
    * - R5
      - At 45 % clk duty, half of the four mux windows are 1.125 ns, below the
        1.25 ns planned.
      - costs margin
      - Windows are 1.1 ns or more at 45 % duty. Reads are static functions of
        the period's sample, so a short window changes gain only.
-     - Not built yet (tester bench at 50 % duty in CI, ``make tester-duty`` at
-       45 % and 55 %).
+     - The tester bench at 50 % duty in CI (row tester_delay), ``make
+       tester-duty`` at 45 % and 55 % (results in the datasheet), and
+       ``seq_bench`` at 45 % and 55 % (every window at least 1.1 ns).
    * - R6
      - tau from two step delays alone is off by 2.3 % for 0.1 % of untrimmed
        gain or offset error, and by 11 % for 0.5 %.
@@ -82,8 +85,9 @@ bench or test is not built yet, the row says so.
      - blocks
      - rst_n is synchronised in clock_gen, which exports frame (high in slot
        0). The sequencer takes its phase from frame.
-     - clock_gen has the synchroniser and frame. The sequencer bench is not
-       built yet.
+     - ``seq_bench``: the sequencer around the model with rst_n released at
+       12 points across a clk period, the ring's reset one period early or
+       late, at 45 % and 55 % duty (row seq_bench).
    * - R8
      - With M1 in the substrate the follower gain is 0.82 to 0.85. At ff_hot
        with cap low the sampled noise is 298 to 307 uV against 300 uV.
@@ -98,8 +102,8 @@ bench or test is not built yet, the row says so.
      - costs margin
      - Figures corrected. Track-phase and buffer HD3 are each budgeted at
        -62 dBc at 196.875 MHz, and tau may vary by +-4 % over the swing.
-     - ``sndr`` at 196.875 MHz (stretch row sndr_196). The model's Monte Carlo
-       is not built yet.
+     - ``sndr`` at 196.875 MHz (stretch row sndr_196). ``model_mc`` checks
+       equations 21 and 22 with 1000 trials of the model (row model_mc).
    * - R10
      - At the ss corners the 0.5 pF load is 0.6 pF with junctions. Slew, then
        seven buffer time constants, take about 4.5 ns of the 5 ns.

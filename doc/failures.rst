@@ -337,3 +337,43 @@ Tester sequencer
   driver eats into the 0.14 ns.
 - **Icarus and $isunknown.** ``$isunknown({a, b})`` returned 1 for known
   values, so the reset test reduces with XOR and compares with 1'bx instead.
+
+Real-number model
+-----------------
+
+The model takes each channel's tau (the tau bench's own deck), its sampling
+delay, and its gain, offset and third-order coefficient from static held levels,
+all simulated at the run's corner with the core extracted. At tt the
+transistors read 77.21 dB (``sndr``), limited by the fs/2 - fin image (bin 33,
+-79.3 dBc). Open: the goal of 1.5 dB is missed.
+
+- **Attempt 1, delays from the first period.** The tau record's instants are
+  those of the first period after reset, where the channels still differ by up
+  to 0.24 ps and echo prints them to 0.1 ps. The model read 78.65 dB (1.44 dB
+  off), but only through that start-up skew. In the SNDR record every nominal
+  channel samples within 60 fs of the others. This agreement is an artifact and
+  is not claimed.
+- **Attempt 2, steady delays.** The tau deck now also prints each channel's
+  delay in period 3 (``steady_delays``), which the model uses. The model reads
+  80.55 dB, 3.34 dB above the transistors. The staircase of static levels was
+  reworked on the way: a six-period lead-in at 0 V while the hold bias recovers
+  from the clocks' start, the offsets read at 0 V, and every read level entered
+  and left by the same step, which brought the fit residuals to about 1 uV.
+- **Attempt 3, a crosstalk term.** The missing part is a channel gain pattern
+  that appears only at speed (relative to channel 0, +2.0e-4, +1.25e-4 and
+  +3.2e-4 at 96.875 MHz against +0.46e-4, +0.88e-4 and +2.5e-4 at 3.125 MHz,
+  which the static fit holds to 1e-5). Reading the transistor waveforms every
+  0.25 ns after the sampling edge shows the image flat from 3.5 to 5.25 ns
+  (80.9 dB at 4 ns) and growing from 5.5 to 7.25 ns, while channel k+2's b
+  swings to its new sample and channel k+3's returns to vcm. The extracted core
+  has 0.31 to 0.38 fF between the b nodes of different channels, so we take
+  b-to-b coupling during hold as the likely cause. A feedthrough from the input
+  line is ruled out: it would make the image at a 7 ns read 0.9 dB smaller than
+  at 4 ns, where it is 11 dB larger, and the extracted netlist has no
+  capacitor from the input line to a b node. A per-pair term measured with
+  100 ps input pulses in the levels deck made the model worse (65.3 dB), because
+  the pulse edges kick shared nodes that a sine does not, and one tone cannot
+  separate the pairs. The term was removed.
+- **Next.** Measure the b-to-b term with slow ramps on the extracted core and
+  check it against the read-time scan, or read the held outputs earlier in the
+  hold, or shield the b nodes from one another in the layout.
