@@ -62,10 +62,13 @@ layout: deps
 	@test -s build/layout/sampler_array.gds
 	@tail -n 1 build/layout/magic.log
 
-# Tester bench at both ends of the clk duty range (R5), nominal devices; the table is kept when rows fail
+# Tester bench at both ends of the clk duty range (R5); the table and the printed figures are kept
+# when rows fail. signoff leaves a mismatch row out with --samples 0 and takes no fewer than 2.
 .PHONY: tester-duty
 tester-duty: deps layout
-	signoff sim $(CONFIG) tester -j 1 --corner tt --samples 0 --at duty=0.45,0.55 --out build/tester-duty; status=$$?; \
+	@mkdir -p build
+	signoff sim $(CONFIG) tester -j 2 --corner tt --samples 2 --at duty=0.45,0.55 --out build/tester-duty \
+	  2>&1 | tee build/tester-duty.log; status=$${PIPESTATUS[0]}; \
 	  cat build/tester-duty/spec/table.md 2>/dev/null || echo "no table in build/tester-duty"; exit $$status
 
 # Datasheet plots (doc/plots) from a whole signoff run's folder, with Debian's gnuplot-nox

@@ -9,6 +9,10 @@
 .include ../circuits/test_mux.spice
 .include rig.inc
 
+* TESTER MODE OFF
+vtm tm_src 0 0
+rtm tm_src tm 100
+
 * TEST MULTIPLEXER PINS, TESTER OFF
 vmen men_src 0 0
 rmen men_src men 100

@@ -4,8 +4,6 @@ vss vss 0 0
 ibias vdd ibias 20u
 vvicm vicm_src 0 {vcm_in}
 rvicm vicm_src vicm 10
-vtm tm_src 0 0
-rtm tm_src tm 100
 
 * CLOCK AND RESET
 * The reset is released between clk edges, so the synchroniser sees a clean level.

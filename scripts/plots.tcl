@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval plots {
-    variable terminal {set terminal pngcairo size 640,400 font "Sans,10"}
+    variable terminal {set terminal pngcairo noenhanced size 640,400 font "Sans,10"}
     variable corners {tt ss_cold ss_hot ff_hot}
     variable output .
 }
@@ -212,8 +212,8 @@ proc plots::tester_delays {run data} {
     foreach folder [lsort -dictionary [glob -nocomplain -type d -directory [file join $run spec tester] *]] {
         set figures [figures $folder]
         foreach channel {0 1 2 3} {
-            if {[dict exists $figures delay${channel}_ps] && [dict exists $figures ref_delay${channel}_ps]} {
-                append text "[dict get $figures ref_delay${channel}_ps] [dict get $figures delay${channel}_ps] $channel\n"
+            if {[dict exists $figures tester${channel}_ps] && [dict exists $figures reference${channel}_ps]} {
+                append text "[dict get $figures reference${channel}_ps] [dict get $figures tester${channel}_ps] $channel\n"
                 incr count
             }
         }
