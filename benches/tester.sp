@@ -60,9 +60,9 @@ alter @vclk[pulse] = [ 0 $&vddc 0 50p 50p $&clk_width 2.5n ]
 
 * RUN UNTIL DONE, AND A NANOSECOND MORE
 stop when v(done) > 0.5
-tran 10p 480n 0 20p
+tran 10p 640n 0 20p
 let tdone = time[length(time) - 1]
-if tdone < 479n
+if tdone < 639n
   delete all
   let tstop = tdone + 1n
   set stop_at = "$&tstop"

@@ -14,7 +14,9 @@ module sequencer (
     output logic done
 );
 
-    localparam int LEAD = 4;     // whole periods from the lock to the first recorded one
+    // After entry the four channels sample together, and the held outputs take about a dozen
+    // periods to settle on that new load. Reads taken earlier put the entry into the phases.
+    localparam int LEAD = 20;    // whole periods from the lock to the first recorded one
     localparam int RECORDS = 32;
     localparam int LAST = LEAD + RECORDS;
 

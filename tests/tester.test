@@ -15,12 +15,13 @@ set work [makeDirectory tester_records]
 # samples delays_k (s) after its instant, which lies stagger * k after the period's edge, and
 # reads through its gain and offset. order lists the channel whose read fills each place in a
 # period; sign -1 inverts every read. With settling N, channel 0 starts at half its gain and
-# recovers with a time constant of N periods.
+# recovers with a time constant of N periods. memory m leaves m of the window before in each
+# read, the driver's reset level (0) in the first.
 proc tester_record {name delays args} {
     global pi work
     set options [dict merge {absolute 300e-12 gains {0.9 0.92 0.88 0.91} offsets {0.002 -0.001 0.0 0.003}
         stagger 0 periods 32 announced 128 channels 4 order {0 1 2 3} sign 1 bias 1.1417
-        origin 62e-9 jitter 0 skip {} count -1 settling 0} $args]
+        origin 62e-9 jitter 0 skip {} count -1 settling 0 memory 0} $args]
     dict with options {}
     set fin 196.875e6
     set path [file join $work $name]
@@ -34,6 +35,7 @@ proc tester_record {name delays args} {
             puts $handle [format "edge%d %.12g" $period $offset]
         }
         set edge [expr {$origin + $period * 10e-9 + $offset}]
+        set previous 0.0
         foreach channel $order {
             set instant [expr {$edge + $channel * $stagger + $absolute + [lindex $delays $channel]}]
             set gain [lindex $gains $channel]
@@ -41,6 +43,8 @@ proc tester_record {name delays args} {
                 set gain [expr {$gain * (1.0 - 0.5 * exp(-$period / double($settling)))}]
             }
             set value [expr {$sign * $gain * 0.5 * sin(2 * $pi * $fin * $instant + 0.3) + [lindex $offsets $channel]}]
+            set value [expr {(1.0 - $memory) * $value + $memory * $previous}]
+            set previous $value
             if {$count < 0 || $written < $count} {
                 puts $handle [format %.12g $value]
                 incr written
@@ -151,6 +155,18 @@ test tester-swapped-order {channels 1 and 2 swapped in the tester record fail th
     set result [tester::compare [tester_record swap_t.txt $delays order {0 2 1 3}] [tester_record swap_r.txt $delays stagger 2.5e-9]]
     list [expr {[dict get $result delay_err_ratio] > 1}] [dict get $result worst_channel]
 } -result {1 2}
+
+test tester-memory-small {2.5 % of the window before, as the test path leaves at tt, keeps a mismatch sample within its row} -body {
+    set delays {3e-12 -1e-12 -0.5e-12 -1.5e-12}
+    set result [tester::compare [tester_record memory_t.txt $delays memory 0.025] [tester_record memory_r.txt $delays stagger 2.5e-9]]
+    list [expr {[dict get $result delay_err_ratio] < 1}] [expr {[dict get $result delay_err_ratio] > 0.1}]
+} -result {1 1}
+
+test tester-memory-large {25 % of the window before, as the first test driver left, fails the row} -body {
+    set delays {30e-12 -10e-12 -5e-12 -15e-12}
+    set result [tester::compare [tester_record memory_big_t.txt $delays memory 0.25] [tester_record memory_big_r.txt $delays stagger 2.5e-9]]
+    expr {[dict get $result delay_err_ratio] > 1}
+} -result 1
 
 # BAD INPUT
 

@@ -28,16 +28,16 @@ fixed potential vcm.
 
 ## Results
 
-Figures from the whole sign-off run of both configurations (`.ci/run`, which
-calls `make test`) on a clean clone of commit d433ec2; the commits after it
-change notes and the pending list only. The drawn core (sampler_array, the
-positive-side switches and capacitors) is extracted by Magic, capacitance only,
-in every bench that holds it; every other block is simulated from its
-schematic with junction areas and wire estimates. No figure here comes from the
-model, which is not built yet. Rows are judged at the corners of
-`signoff/thistle.limits.toml`: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
-passives high), ss_hot (ss, 1.62 V, 85 C, passives high) and ff_hot (ff,
-1.98 V, 85 C, passives low). The crossed corners are in `doc/corners.rst`.
+Figures from the whole sign-off run of both configurations (`make signoff`) on
+commit 6978511, except the tester rows, which come from the tester bench run
+again once the sequencer's lead grew to 20 periods (commit TESTER_COMMIT). The
+drawn core (sampler_array, the positive-side switches and capacitors) is
+extracted by Magic, capacitance only, in every bench that holds it; every other
+block is simulated from its schematic with junction areas and wire estimates.
+Rows are judged at the corners of `signoff/thistle.limits.toml`: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C,
+passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The crossed corners
+are in `doc/corners.rst`, and the datasheet is `doc/datasheet.rst`.
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
@@ -49,16 +49,19 @@ passives high), ss_hot (ss, 1.62 V, 85 C, passives high) and ff_hot (ff,
 | noise | 268 uV | <= 300 uV | ff_hot, 85 C | schematic, .noise estimate |
 | power | 9.89 mW | <= 13 mW | tt | extracted core |
 | stability | 9.03 % | <= 10 % | ss, -40 C | schematic |
+| model_sndr (stretch) and goal model_error_db | 80.55 dB, **3.34 dB from sndr_tt, unmet** | <= 1.5 dB | tt | model |
+| model_mc | 0.056 dB (1000 trials) | <= 0.5 dB | | model |
+| tester_delay | TESTER_FIGURE | <= 1 | tt, 3 samples | extracted core |
+| seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 | | RTL in Icarus |
+| seq_route, seq_setup, seq_hold | 0, 0.141 ns, 0.017 ns | 0, >= 0, >= 0 | slow, fast | stock OpenROAD flow |
 | sndr_196 (stretch) | 78.7 dB | >= 54 dB | tt | extracted core |
 | track_bw of the core alone (thistle_core) | 2.18 GHz | >= 2 GHz | ss_hot | extracted core |
-| model_sndr, model_mc | not built | | | model |
-| tester_delay, seq_* | not built | | | |
 
 The project's own rows, from the same run:
 
 | row | figure | limit | worst corner | source |
 |---|---|---|---|---|
-| sampling_gap (S_b(k) off to S_in(k+1) closing) | 265 ps | >= 100 ps | ff_hot | extracted core |
+| sampling_gap (S_b(k) off to S_in(k+1) closing) | 266 ps | >= 100 ps | ff_hot | extracted core |
 | sampling_gap_mismatch | 707 ps | >= 100 ps | ss_cold, 30 samples | extracted core |
 | skew_sigma1 to skew_sigma3 | 2.6, 3.0, 2.6 ps | <= 5 ps | ss_cold, 30 samples | extracted core |
 | track_time | 2.12 ns | >= 2.1 ns | ss_cold | extracted core |
@@ -75,10 +78,10 @@ Per corner, from the same run:
 
 | corner | SNDR (dB) | SFDR (dB) | tau, slowest (ps) | noise (uV, 85 C) | power (mW) | held out common mode (V) | gap (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 77.2 | 79.3 | 49.5 | 260 | 9.89 | 0.461 to 0.462 | 357 |
+| tt | 77.2 | 79.3 | 49.5 | 260 | 9.89 | 0.461 to 0.462 | 358 |
 | ss_cold | 76.9 | 79.6 | 60.7 | 254 | 7.46 | 0.481 to 0.483 | 651 |
 | ss_hot | 78.9 | 83.6 | 76.3 | 254 | 8.10 | 0.523 to 0.525 | 564 |
-| ff_hot | 73.7 | 77.2 | 43.9 | 268 | 12.63 | 0.418 to 0.419 | 265 |
+| ff_hot | 73.7 | 77.2 | 43.9 | 268 | 12.63 | 0.418 to 0.419 | 266 |
 
 The transient is noiseless, as the SNDR rows ask, and runs on the nominal
 devices, so these SNDR figures hold distortion and settling only. Mismatch is
@@ -90,16 +93,21 @@ its devices are silent in transient, so `benches/noise_est.sp` adds the
 integrated .noise of the track network at the moment S_b opens to that of the
 held network (S_h, Cs and the hold buffers into 0.5 pF) referred to the input.
 
-Two rows are unmet and stand in `signoff/pending` with three recorded attempts
-each (`doc/failures.rst`): hold settling on the extracted core, and the 0.2 %
-agreement of nominal channels that the tau bench aims at. The parts not built
-yet (model, tester sequencer and fit, datasheet, two planted faults) are listed
-there too.
+What is not met stands in `signoff/pending`, each with its reason and, where
+three attempts were made, their record in `doc/failures.rst`: hold settling on
+the extracted core, the 0.2 % agreement of nominal channels that the tau bench
+aims at, the model's agreement with the transistors (a channel gain pattern
+that forms late in the hold, likely from coupling between the drawn core's b
+nodes), TESTER_PENDING and the planted fault cboot_cut, which takes track_bw to
+1.79 GHz at ss_cold but is not counted as caught, because at ss_hot the tau
+bench refuses its record (channel 2's sampling instant wanders 13 ps between
+periods).
 
 ## Set-up and use
 
 On a machine with the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Netgen,
-KLayout and signoff:
+KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and signoff:
 
 ```
 make          # main job: the whole front end's SNDR transient at tt, with its table
@@ -112,6 +120,15 @@ core first (`make layout`, Magic Tcl into `build/layout`). `.ci/run` calls
 project's own tests last. `make crossed` runs the short benches at the crossed
 corners (`doc/corners.rst`), and `make layout-plot` redraws
 `doc/sampler_array_layout.png` from the built GDS with `layout/plot_layout.py`.
+Other targets:
+
+| target | what |
+|---|---|
+| `make model` | the model bench at tt (block simulations, then the model's SNDR) |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack and violations |
+| `make seq-netlist` | the flow's final netlist in the sequencer's bench, zero-delay, through the kit's Verilog models |
+| `make tester-duty` | the tester bench on nominal devices at 45 % and 55 % clk duty, table in `build/tester-duty` |
+| `make plots RUN=build/signoff/thistle` | the datasheet's plots (`doc/plots`) from a whole run's folder, with Debian's gnuplot-nox (installed when missing) |
 
 The project needs `signoff`, the sign-off command on this machine, which runs
 every bench at every corner and mismatch sample and holds each figure to the
@@ -126,14 +143,17 @@ specification on the whole front end.
 
 | folder | what |
 |---|---|
+| `rtl/` | the tester sequencer (`sequencer.sv`, SystemVerilog for sky130_fd_sc_hd) |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and `run_flow.tcl`, which runs it and prints its figures |
+| `model/` | the real-number SystemVerilog model of the four channels, their clock ring and the test multiplexer |
 | `circuits/` | one block a file, hand-written SPICE: bootstrap_switch, sampler_array, bottom_plate, clock_gen, hold_buffer, hold_bias, test_mux; the levels above are track_hold (everything but the test multiplexer) and the top level thistle |
 | `layout/` | `sampler_array.tcl` (the drawn core from the kit's device generators), `coupling.tcl` (largest extracted coupling into a held node), `plot_layout.py` (the layout picture) |
-| `benches/` | plain ngspice decks and their rigs (`rig.inc`, `front_end.inc`, `track_hold.inc`) |
-| `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`), the track time constant and skew (`tau.tcl`), the crossed-corner table (`corner_table.tcl`) |
+| `benches/` | plain ngspice decks and their rigs (`rig.inc`, `front_end.inc`, `track_hold.inc`), deck templates of the command benches (`levels.sp`, `tester.sp`, `tester_ref.sp`), and the SystemVerilog benches of the model and the sequencer |
+| `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`), the track time constant and skew (`tau.tcl`), the tester's phase fit (`tester.tcl`) and its command (`tester_bench.tcl`), the model bench (`model_bench.tcl`, `model_fit.tcl`) and its Monte Carlo (`model_mc.tcl`), the flow's figures (`seq_flow.tcl`), the crossed-corner table (`corner_table.tcl`) and the datasheet plots (`plots.tcl`) |
 | `tests/` | tcltest cases for the Tcl code (inputs in `tests/cases/`) and the planted faults that signoff applies to a copy (`tests/faults/`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `crossed/` | the crossed-corner configuration, outside CI |
-| `doc/` | sizing against bandwidth mismatch (`sizing.rst`), design review (`design_review.rst`), design failure notes (`failures.rst`), crossed corners (`corners.rst`) and the core's layout (`sampler_array_layout.png`) |
+| `doc/` | the datasheet (`datasheet.rst`, with its plots in `plots/`, made by `make plots` from `scripts/plots.tcl`), sizing against bandwidth mismatch (`sizing.rst`), design review (`design_review.rst`), design failure notes (`failures.rst`), crossed corners (`corners.rst`) and the core's layout (`sampler_array_layout.png`) |
 
 ## Benches
 
@@ -149,6 +169,11 @@ CPU time is one core's per run, from the run above on 8 cores.
 | bsw_stress | channel 0's four bootstrap switches with their real loads and clock_gen's edges, full scale at both input common-mode ends | stress_v, junction_v | 2 | 3 min |
 | test_path | the test multiplexer and drivers reading four held channels into 2 pF in 1.1 ns windows | residue_pct, read_pct, reset_offset_mv | 2 | 10 s |
 | tm_entry | hold_bias, eight held buffers and test_mux with men stepped | pb_entry_pct, vcm_entry_pct, out_entry_pct | 4 | 20 s |
+| model (command) | tau and levels decks of the track and hold at the run's corner (one thread each, side by side), the channel fit, then the model in Icarus on the sndr bench's record | sndr_db (model), tau0_ps to tau3_ps, delay0_ps to delay3_ps, gain0 to gain3, offset0_mv to offset3_mv, a3_0 to a3_3 | 1 | 8 min (6 min wall) |
+| model_mc (command) | 1000 fixed-seed trials of the model with tau (1 + r_k), sigma_r 1 %, at w0 tau = 0.8 (a 1.6875 GHz tone sampled at 400 MS/s), against equations 21 and 22 | spur_err_db, spur_db, closed_form_db | 1 | 5 min |
+| tester (command) | the whole front end in tester mode with the sequencer through d_cosim, and the normal-mode reference at 196.875 MHz on the same mismatch sample, side by side | delay_err_ratio, tester0_ps to tester3_ps, reference0_ps to reference3_ps, gains, residuals | 3 | TESTER_CPU |
+| seq_bench, seq_reset (command) | the sequencer around the model at 45 % and 55 % duty with rst_n released at 12 points; the reset test | failures, unknown_outputs | 1 each | 12 s, 1 s |
+| seq_flow (command) | the stock OpenROAD flow on sky130hd, slow and fast Liberty, 5 % derate, one core | route_violations, setup_slack_ns, hold_slack_ns | 1 | 3 min |
 | core_tau (thistle_core) | the drawn core alone from 25 ohm, each b through a bottom-plate switch to vcm | bw_ghz | 4 | under 1 min |
 | core_coupling (thistle_core) | the extracted netlist read by `layout/coupling.tcl` | b_coupling_ff | 1 | seconds |
 
