@@ -85,7 +85,7 @@ let last = length(above) - 1
 let before = last - 1
 let later = above[1,$&last]
 let earlier = above[0,$&before]
-let pulses = mean(later gt earlier) * last
+let pulses = floor(mean(later gt earlier) * last + 0.5)
 if pulses ne 32
   echo "error: the sequencer recorded $&pulses periods, not 32, before the run ended at $&tlast s"
 end

@@ -121,7 +121,9 @@ Performance
 -----------
 
 Every figure below comes from one whole sign-off run of both configurations
-(``make signoff``) on commit 6978511, at the four locked corners, with the
+(``make signoff``) on commit 6978511, except the tester's, which come from the
+tester bench run again on commit e07fc16 (the sequencer's lead grown from 4 to
+20 periods). Rows are judged at the four locked corners, with the
 drawn core extracted by Magic (capacitance only) and every other block from its
 schematic with junction areas and wire estimates. Figures marked model come
 from the real-number model, and the noise figure is a ``.noise`` estimate, since
@@ -188,7 +190,7 @@ lies closest to the limit.
      - model
    * - tester delay against the reference (tester_delay)
      - at most 1
-     - **84 to 204, unmet**
+     - **6.6 to 12.4, unmet**
      - tt, 3 samples
      - extracted core
    * - sequencer bench failures (seq_bench), unknown outputs after reset (seq_reset)
@@ -270,7 +272,7 @@ Tester mode
 -----------
 
 In tester mode the sequencer (``rtl/sequencer.sv``) raises tm and men, locks to
-frame and waits four periods, then records 32 periods. clock_gen takes tm at
+frame and waits 20 periods, then records 32 periods. clock_gen takes tm at
 the edge that ends slot 1, after which all four channels track in slot 0 and
 sample on the clk edge that ends it. In each recorded period the driver is
 reset in slot 1, and the multiplexer visits channels 0 to 3 in the four half
@@ -293,30 +295,37 @@ every corner (row sampling_gap), so the kick never reaches a sample.
    * - sample
      - tester delays, channels 0 to 3 (ps)
      - reference delays (ps)
+     - tester less reference (ps)
      - delay_err_ratio
    * - 1
-     - +41.7, -0.7, -12.5, -28.5
+     - +3.31, -0.86, -1.27, -1.18
      - +0.83, +0.01, +0.16, -1.00
-     - 204
+     - +2.48, -0.87, -1.43, -0.18
+     - 12.4
    * - 2
-     - +36.8, -1.5, -11.4, -23.8
+     - +2.88, -0.39, -1.61, -0.88
      - +0.39, +0.41, -0.26, -0.54
-     - 182
+     - +2.48, -0.80, -1.35, -0.34
+     - 12.4
    * - 3
-     - +41.7, -1.5, -17.3, -23.0
+     - +5.42, -0.09, -3.39, -1.94
      - +2.33, +0.76, -1.56, -1.53
-     - 84
+     - +3.08, -0.84, -1.84, -0.40
+     - 6.6
 
 .. image:: plots/tester_delays.png
    :width: 480
 
-The tester does not meet its row. Its reads leave a residual of 12 to 13 % of
-the tone after the fit, against 0.005 % for the reference: the first recorded
-periods still carry the entry into tester mode (the four channels read 0.25 V
-apart in the first period and agree within 1 % only from the ninth), and
-channel 0, read first after the driver reset, reads about 7 % low. Both put the
-error into the phase. ``make tester-duty`` runs the bench at 45 % and 55 % clk
-duty on nominal devices: delay_err_ratio 205 and 145.
+The tester follows each sample's mismatch (its difference from the reference
+moves by at most 0.6 ps from sample to sample), but each window position adds
+its own delay, about +2.5 to +3.1 ps for channel 0, read first after the driver
+reset, -0.8 ps, -1.4 to -1.8 ps and -0.2 to -0.4 ps for the others. The row
+allows 0.2 ps here, so it is not met. The fit leaves 0.3 to 0.4 % of the tone
+as residual, against 0.005 % for the reference. With a lead of four periods the
+first recorded periods still carried the entry into tester mode (the channels
+read 0.25 V apart in the first period) and the ratio was 84 to 204.
+``make tester-duty`` ran on nominal devices at 45 % and 55 % duty with the lead
+of four periods: delay_err_ratio 205 and 145.
 
 Real-number model
 -----------------

@@ -377,3 +377,28 @@ transistors read 77.21 dB (``sndr``), limited by the fs/2 - fin image (bin 33,
 - **Next.** Measure the b-to-b term with slow ramps on the extracted core and
   check it against the read-time scan, or read the held outputs earlier in the
   hold, or shield the b nodes from one another in the layout.
+
+Tester bench
+------------
+
+The tester bench compares each channel's effective sampling delay in tester
+mode with a normal-mode reference on the same mismatch sample. Open: the row
+tester_delay is not met.
+
+- **Attempt 1, a lead of four periods.** The four channels read 0.25 V apart in
+  the first recorded period and agreed within 1 % only from the ninth: after
+  entry the four channels sample together, and the held outputs take about a
+  dozen periods to settle on that new load. The fit left 12 to 13 % of the tone
+  as residual, and the delays lay 15 to 41 ps from the reference
+  (delay_err_ratio 84 to 204 on the three samples).
+- **Attempt 2, a lead of 20 periods.** The residual fell to 0.3 to 0.4 % and
+  the ratio to 6.6 to 12.4. The tester now follows each sample's mismatch (its
+  difference from the reference moves by at most 0.6 ps between samples), but
+  each window position adds a delay of its own: +2.5 to +3.1 ps for channel 0,
+  read first after the driver reset, then -0.8, -1.4 to -1.8 and -0.2 to -0.4 ps.
+  The tester transient grew from 480 to 640 ns (about 17 minutes).
+- **Next.** Find which part of the read path carries the sample's history into
+  the first windows (a hold buffer not fully reset in the 2.5 ns track would
+  leave part of the sample 10 ns older, which at 196.875 MHz shifts the phase
+  by about 158 ps per unit of memory, so 2 % would give the 3 ps seen), for
+  example by holding channel 0's select through the second half of slot 1.

@@ -233,19 +233,23 @@ plot 'tester_delays.dat' using 1:2 with points pt 7 ps 1.2 title "channel, sampl
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: plots.tcl RUN_FOLDER DATA_FOLDER PNG_FOLDER"
+    if {[llength $argv] < 3} {
+        puts stderr "usage: plots.tcl RUN_FOLDER DATA_FOLDER PNG_FOLDER ?PLOT ...?"
         exit 2
     }
     lassign $argv run data plots::output
+    set wanted [lrange $argv 3 end]
     file mkdir $data $plots::output
     set failures 0
-    set rows [plots::values $run]
+    set rows [expr {[file exists [file join $run spec values.csv]] ? [plots::values $run] : {}}]
     foreach {name call} [list spectrum {plots::spectrum $run $data} \
                             sndr_corners {plots::sndr_corners $run $data $rows} \
                             tau_samples {plots::tau_samples $run $data} \
                             settling {plots::settling $run $data} \
                             tester_delays {plots::tester_delays $run $data}] {
+        if {[llength $wanted] > 0 && $name ni $wanted} {
+            continue
+        }
         if {[catch $call message]} {
             puts stderr "plots.tcl: $name: $message"
             incr failures

@@ -30,7 +30,7 @@ fixed potential vcm.
 
 Figures from the whole sign-off run of both configurations (`make signoff`) on
 commit 6978511, except the tester rows, which come from the tester bench run
-again once the sequencer's lead grew to 20 periods (commit TESTER_COMMIT). The
+again once the sequencer's lead grew to 20 periods (commit e07fc16). The
 drawn core (sampler_array, the positive-side switches and capacitors) is
 extracted by Magic, capacitance only, in every bench that holds it; every other
 block is simulated from its schematic with junction areas and wire estimates.
@@ -51,7 +51,7 @@ are in `doc/corners.rst`, and the datasheet is `doc/datasheet.rst`.
 | stability | 9.03 % | <= 10 % | ss, -40 C | schematic |
 | model_sndr (stretch) and goal model_error_db | 80.55 dB, **3.34 dB from sndr_tt, unmet** | <= 1.5 dB | tt | model |
 | model_mc | 0.056 dB (1000 trials) | <= 0.5 dB | | model |
-| tester_delay | TESTER_FIGURE | <= 1 | tt, 3 samples | extracted core |
+| tester_delay | **6.6 to 12.4, unmet** (tester within 0.2 to 3.1 ps of the reference) | <= 1 | tt, 3 samples | extracted core |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 | | RTL in Icarus |
 | seq_route, seq_setup, seq_hold | 0, 0.141 ns, 0.017 ns | 0, >= 0, >= 0 | slow, fast | stock OpenROAD flow |
 | sndr_196 (stretch) | 78.7 dB | >= 54 dB | tt | extracted core |
@@ -98,7 +98,8 @@ three attempts were made, their record in `doc/failures.rst`: hold settling on
 the extracted core, the 0.2 % agreement of nominal channels that the tau bench
 aims at, the model's agreement with the transistors (a channel gain pattern
 that forms late in the hold, likely from coupling between the drawn core's b
-nodes), TESTER_PENDING and the planted fault cboot_cut, which takes track_bw to
+nodes), the tester's delays (each window position adds its own 0.2 to 3.1 ps,
+the same on every sample) and the planted fault cboot_cut, which takes track_bw to
 1.79 GHz at ss_cold but is not counted as caught, because at ss_hot the tau
 bench refuses its record (channel 2's sampling instant wanders 13 ps between
 periods).
@@ -171,12 +172,14 @@ CPU time is one core's per run, from the run above on 8 cores.
 | tm_entry | hold_bias, eight held buffers and test_mux with men stepped | pb_entry_pct, vcm_entry_pct, out_entry_pct | 4 | 20 s |
 | model (command) | tau and levels decks of the track and hold at the run's corner (one thread each, side by side), the channel fit, then the model in Icarus on the sndr bench's record | sndr_db (model), tau0_ps to tau3_ps, delay0_ps to delay3_ps, gain0 to gain3, offset0_mv to offset3_mv, a3_0 to a3_3 | 1 | 8 min (6 min wall) |
 | model_mc (command) | 1000 fixed-seed trials of the model with tau (1 + r_k), sigma_r 1 %, at w0 tau = 0.8 (a 1.6875 GHz tone sampled at 400 MS/s), against equations 21 and 22 | spur_err_db, spur_db, closed_form_db | 1 | 5 min |
-| tester (command) | the whole front end in tester mode with the sequencer through d_cosim, and the normal-mode reference at 196.875 MHz on the same mismatch sample, side by side | delay_err_ratio, tester0_ps to tester3_ps, reference0_ps to reference3_ps, gains, residuals | 3 | TESTER_CPU |
+| tester (command) | the whole front end in tester mode with the sequencer through d_cosim, and the normal-mode reference at 196.875 MHz on the same mismatch sample, side by side | delay_err_ratio, tester0_ps to tester3_ps, reference0_ps to reference3_ps, gains, residuals | 3 | 26 min (17 min wall) |
 | seq_bench, seq_reset (command) | the sequencer around the model at 45 % and 55 % duty with rst_n released at 12 points; the reset test | failures, unknown_outputs | 1 each | 12 s, 1 s |
 | seq_flow (command) | the stock OpenROAD flow on sky130hd, slow and fast Liberty, 5 % derate, one core | route_violations, setup_slack_ns, hold_slack_ns | 1 | 3 min |
 | core_tau (thistle_core) | the drawn core alone from 25 ohm, each b through a bottom-plate switch to vcm | bw_ghz | 4 | under 1 min |
 | core_coupling (thistle_core) | the extracted netlist read by `layout/coupling.tcl` | b_coupling_ff | 1 | seconds |
 
-The whole run took 128 CPU-minutes and 23.5 minutes on 8 cores (tau about 54,
-sndr about 43), over the 100 CPU-minutes that were aimed at; on a 2-core machine
-it would take about 65 minutes.
+The run above took 33 minutes on 8 cores. Summed from each run's wall time on
+the loaded machine, its benches took about 240 CPU-minutes (sndr 53, tau 53,
+tester 78, the three faults 18, stab 11, model 8, the rest 19), so a 2-core
+machine would need about 2 hours, at or above the 120 minutes aimed at. This is
+listed in `signoff/pending`.
