@@ -324,8 +324,26 @@ allows 0.2 ps here, so it is not met. The fit leaves 0.3 to 0.4 % of the tone
 as residual, against 0.005 % for the reference. With a lead of four periods the
 first recorded periods still carried the entry into tester mode (the channels
 read 0.25 V apart in the first period) and the ratio was 84 to 204.
-``make tester-duty`` ran on nominal devices at 45 % and 55 % duty with the lead
-of four periods: delay_err_ratio 205 and 145.
+
+``make tester-duty`` runs the bench on the first two mismatch samples at both
+ends of the clk duty range (commit 843d61f). At 45 % the windows after the
+rising edges shrink to 1.125 ns and the ratio grows, at 55 % it falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - duty
+     - delay_err_ratio, samples 1 and 2
+     - tester residual
+   * - 45 %
+     - 17.3, 20.0
+     - 0.49, 0.45 %
+   * - 50 % (the row)
+     - 12.4, 12.4
+     - 0.40, 0.32 %
+   * - 55 %
+     - 8.8, 8.7
+     - 0.33, 0.26 %
 
 Real-number model
 -----------------

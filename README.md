@@ -9,7 +9,11 @@ statistically against bandwidth mismatch by the closed form of Sin, Chio, U and
 Martins, "Statistical Spectra and Distortion Analysis of Time-Interleaved
 Sampling Bandwidth Mismatch" (IEEE Transactions on Circuits and Systems II,
 2008, section III, equations 21 and 22). It runs from 1.62 to 1.98 V over -40
-to 85 C.
+to 85 C. In tester mode a small sequencer in sky130_fd_sc_hd puts all four
+channels on one sampling edge and reads them in turn through a test multiplexer,
+so that each channel's sampling delay can be measured on the part. A real-number
+SystemVerilog model of the four channels takes its parameters from block
+simulations at the corner it is run at.
 
 ```
             25 ohm                            (one side shown; the n side mirrors it)
@@ -20,6 +24,7 @@ to 85 C.
 
   clk, rst_n, tm ── clock_gen ── ck_k ckb_k (S_in)  cke_k ckeb_k (S_b)  ckh_k (S_h)  frame
   ibias ── hold_bias ── vcm, nb, pb, ocm and itest (test driver reset level and bias)
+  clk, rst_n, frame ── sequencer (tester mode) ── tm, men, trst, msel0, msel1
 ```
 
 B_p - B_n holds minus the sampled input, so each side's buffer drives the other
@@ -128,7 +133,7 @@ Other targets:
 | `make model` | the model bench at tt (block simulations, then the model's SNDR) |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its slack and violations |
 | `make seq-netlist` | the flow's final netlist in the sequencer's bench, zero-delay, through the kit's Verilog models |
-| `make tester-duty` | the tester bench on nominal devices at 45 % and 55 % clk duty, table in `build/tester-duty` |
+| `make tester-duty` | the tester bench on two mismatch samples at 45 % and 55 % clk duty, table in `build/tester-duty` |
 | `make plots RUN=build/signoff/thistle` | the datasheet's plots (`doc/plots`) from a whole run's folder, with Debian's gnuplot-nox (installed when missing) |
 
 The project needs `signoff`, the sign-off command on this machine, which runs
@@ -178,7 +183,10 @@ CPU time is one core's per run, from the run above on 8 cores.
 | core_tau (thistle_core) | the drawn core alone from 25 ohm, each b through a bottom-plate switch to vcm | bw_ghz | 4 | under 1 min |
 | core_coupling (thistle_core) | the extracted netlist read by `layout/coupling.tcl` | b_coupling_ff | 1 | seconds |
 
-The run above took 33 minutes on 8 cores. Summed from each run's wall time on
+The run above took 33 minutes on 8 cores. `.ci/run` on a clean clone of
+commit 843d61f gave the same verdicts and figures (drawn core SIGNOFF PASS,
+front end SIGNOFF OPEN, "120 passed, 0 failed") in 54 minutes, while two more
+tester runs (`make tester-duty`) shared the machine. Summed from each run's wall time on
 the loaded machine, its benches took about 240 CPU-minutes (sndr 53, tau 53,
 tester 78, the three faults 18, stab 11, model 8, the rest 19), so a 2-core
 machine would need about 2 hours, at or above the 120 minutes aimed at. This is
