@@ -245,6 +245,9 @@ Per corner:
      - 0.418 to 0.419
      - 266
 
+The plots below are made by ``make plots`` (``scripts/plots.tcl``, gnuplot)
+from that run's folder, the tester's from the tester bench's own run.
+
 Offsets and gains are untrimmed. Each channel's gain at tt is 0.828 to 0.829 of
 the input, and its offset is below 0.01 mV on nominal devices.
 
