@@ -325,8 +325,11 @@ its own delay, about +2.5 to +3.1 ps for channel 0, read first after the driver
 reset, -0.8 ps, -1.4 to -1.8 ps and -0.2 to -0.4 ps for the others. The row
 allows 0.2 ps here, so it is not met. The fit leaves 0.3 to 0.4 % of the tone
 as residual, against 0.005 % for the reference. With a lead of four periods the
-first recorded periods still carried the entry into tester mode (the channels
-read 0.25 V apart in the first period) and the ratio was 84 to 204.
+first recorded periods still carried the test driver's start-up (its bias comes
+within 10 % of its level 92 ns after men rises) and the ratio was 84 to 204.
+Of the window errors that remain, about +1.0, -0.7, -0.8 and +0.5 ps are
+already on the held outputs at the four read times, which are not yet settled
+at 3.75 ns, and the multiplexer and driver add the rest.
 
 ``make tester-duty`` runs the bench on the first two mismatch samples at both
 ends of the clk duty range (commit 843d61f). At 45 % the windows after the

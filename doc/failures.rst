@@ -386,9 +386,12 @@ mode with a normal-mode reference on the same mismatch sample. Open: the row
 tester_delay is not met.
 
 - **Attempt 1, a lead of four periods.** The four channels read 0.25 V apart in
-  the first recorded period and agreed within 1 % only from the ninth: after
-  entry the four channels sample together, and the held outputs take about a
-  dozen periods to settle on that new load. The fit left 12 to 13 % of the tone
+  the first recorded period and agreed within 1 % only from the ninth. The held
+  outputs were within about 2 % from the first recorded period; the test
+  driver's bias was not. Its tail gate tg falls from 1.8 V to 1.15 V when men
+  rises and comes within 10 % only after 92 ns (1 % after 165 ns), while
+  recording began 44 ns after men, so channel 0, read first after the driver
+  reset, read 0 to 99 % of its held output over the first ten periods. The fit left 12 to 13 % of the tone
   as residual, and the delays lay 15 to 41 ps from the reference
   (delay_err_ratio 84 to 204 on the three samples).
 - **Attempt 2, a lead of 20 periods.** The residual fell to 0.3 to 0.4 % and
@@ -397,8 +400,14 @@ tester_delay is not met.
   each window position adds a delay of its own: +2.5 to +3.1 ps for channel 0,
   read first after the driver reset, then -0.8, -1.4 to -1.8 and -0.2 to -0.4 ps.
   The tester transient grew from 480 to 640 ns (about 17 minutes).
-- **Next.** Find which part of the read path carries the sample's history into
-  the first windows (a hold buffer not fully reset in the 2.5 ns track would
-  leave part of the sample 10 ns older, which at 196.875 MHz shifts the phase
-  by about 158 ps per unit of memory, so 2 % would give the 3 ps seen), for
-  example by holding channel 0's select through the second half of slot 1.
+  The window errors have two parts. The held outputs themselves, read at 3.75,
+  5, 6.25 and 7.5 ns after the sample (the four windows' ends), already give
+  +1.01, -0.74, -0.76 and +0.48 ps: at 3.75 ns channel 0's output is still 2 %
+  above its settled value, and at the end of each track the outputs still sit
+  about 2.15 % of the previous held value away from their reset level. The
+  multiplexer and driver add the rest. So reads in tester mode are not static
+  functions of the period's sample, as the plan assumed (R5).
+- **Next.** Read every channel the same time after the sample, or let the held
+  output settle within 3.75 ns; a step or two-tone record would separate memory
+  of the previous sample from track current through S_b. A longer lead alone
+  cannot meet the row.

@@ -14,8 +14,8 @@ module sequencer (
     output logic done
 );
 
-    // After entry the four channels sample together, and the held outputs take about a dozen
-    // periods to settle on that new load. Reads taken earlier put the entry into the phases.
+    // The test driver's bias (tg) takes about 90 ns after men rises to come within 10 % of its
+    // level. Reads taken earlier put the entry into the phases.
     localparam int LEAD = 20;    // whole periods from the lock to the first recorded one
     localparam int RECORDS = 32;
     localparam int LAST = LEAD + RECORDS;
