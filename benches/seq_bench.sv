@@ -222,8 +222,9 @@ module seq_rig #(
     endfunction
 
     // READS
-    // The reader takes test at the end of each window: channel 0 up to the falling edge in
-    // slot 2, channel 1 up to the rising edge that ends it, channels 2 and 3 likewise in slot 3.
+    // The reader takes test at the end of each window: window 0 up to the falling edge in
+    // slot 2, window 1 up to the rising edge that ends it, windows 2 and 3 likewise in slot 3.
+    // Window w of the recorded period p reads channel w ^ (p mod 4).
     task automatic read_window(input int channel);
         real value, expected;
         int window;
@@ -261,7 +262,7 @@ module seq_rig #(
             if (!tester_slot0)
                 fail("recording a period whose slot 0 was not a tester-mode track");
             if (slot == 2 || slot == 3)
-                read_window(2 * (slot - 2) + end_of_slot);
+                read_window((2 * (slot - 2) + end_of_slot) ^ (recorded_periods % 4));
         end else if (record !== 1'b0) begin
             fail("record unknown");
         end

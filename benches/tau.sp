@@ -19,13 +19,13 @@
 .csparam vhalf={vdd/2}
 
 * STEP INPUT FROM 25 OHM PER SIDE
-* Slots 0 to 3 (the first period after reset) stay low and give the pre-step levels. The
-* control block then places every later step from its own channel's sampling instant: from
-* slot 4 on each slot's step rises d1 (slots 4 to 8) or d2 (slots 9 to 13) before that slot's
-* instant, and falls tfall before the next slot's. Slots 4 and 9 only lead in, so that every
-* read slot follows a slot with the same step delay and every channel tracks the same input
-* history. From the last step on the input stays high, and slots 14 to 17 give the settled
-* levels.
+* Slots 0 to 7 (the first two periods after reset) stay low, and slots 0 to 3 give the pre-step
+* levels. The control block then places every later step from its own channel's sampling
+* instant: from slot 8 on each slot's step rises d1 (slots 8 to 12) or d2 (slots 13 to 17)
+* before that slot's instant, and falls tfall before the next slot's. Slots 8 and 13 only lead
+* in, so that every read slot follows a slot with the same step delay and every channel tracks
+* the same input history. From the last step on the input stays high, and slots 18 to 21 give
+* the settled levels.
 vstep stp 0 pwl(0 0 1n 0)
 vinp inp_src 0 {vcm_in-step/2}
 vinn inn_src 0 {vcm_in+step/2}
@@ -45,34 +45,59 @@ rsn inn_drive inn 25
 .tran 5p 150n 0 20p
 
 .control
-* RUN TO CHANNEL 3'S FIRST SAMPLING INSTANT
+* PLACEHOLDER CORNERS
+* ngspice sets a PWL source's next breakpoint only from a corner it has reached, so steps
+* altered in mid-run would fall between time points and land up to 2 ps off their plan.
+* Corners every 0.5 ns keep the source armed until the steps replace them.
+let grid = 0 * vector(200)
+let at = 2
+while at < 200
+  let grid[$&at] = at / 4 * 1n
+  let at = at + 2
+end
+alter @vstep[pwl] = [ $&grid ]
+
+* RUN TO CHANNEL 3'S SECOND SAMPLING INSTANT
 stop when v(xdut.xbp3.gatep) > 2
 tran 5p 150n 0 20p
 delete all
 stop when v(xdut.xbp3.gatep) < 1
 resume
 delete all
+stop when v(xdut.xbp3.gatep) > 2
+resume
+delete all
+stop when v(xdut.xbp3.gatep) < 1
+resume
+delete all
 
 * SAMPLING INSTANTS: BOTH S_B GATES FALLING THROUGH VCM + 1.0 V
+* The steps are placed from the second period's instants. Through the first period vcm is
+* still about 0.1 V low after the clocks start, and every instant moves with it, by 7 to 8 ps
+* at ss_hot and more where the boost is weak.
 let first = 0 * vector(4)
+let second = 0 * vector(4)
 foreach k 0 1 2 3
   let gatep = v(xdut.xbp{$k}.gatep) - v(xdut.vcm)
   let gaten = v(xdut.xbp{$k}.gaten) - v(xdut.vcm)
   meas tran fallp when gatep=1.0 fall=1 td=$&trel
   meas tran falln when gaten=1.0 fall=1 td=$&trel
+  meas tran nextp when gatep=1.0 fall=2 td=$&trel
+  meas tran nextn when gaten=1.0 fall=2 td=$&trel
   let first[$k] = (fallp + falln) / 2
-  unlet fallp falln
+  let second[$k] = (nextp + nextn) / 2
+  unlet fallp falln nextp nextn
 end
 
 * STEPS FROM EACH SLOT'S OWN INSTANT
 let points = 0 * vector(78)
 let n = 2
-let slot = 4
-while slot < 14
+let slot = 8
+while slot < 18
   let channel = slot - 4 * floor(slot / 4)
-  let instant = first[$&channel] + floor(slot / 4) * periodc
+  let instant = second[$&channel] + (floor(slot / 4) - 1) * periodc
   let delay = d1c
-  if slot > 8
+  if slot > 12
     let delay = d2c
   end
   let at = n
@@ -81,10 +106,10 @@ while slot < 14
   let points[$&at] = instant - delay + edgec / 2
   let at = n + 3
   let points[$&at] = 1
-  if slot < 13
+  if slot < 17
     let next = slot + 1
     let channel = next - 4 * floor(next / 4)
-    let instant = first[$&channel] + floor(next / 4) * periodc
+    let instant = second[$&channel] + (floor(next / 4) - 1) * periodc
     let at = n + 4
     let points[$&at] = instant - tfallc - edgec
     let at = n + 5
@@ -96,14 +121,17 @@ while slot < 14
   let slot = slot + 1
 end
 alter @vstep[pwl] = [ $&points ]
-let tstop = first[1] + 4 * periodc + 7.5n
+let tstop = second[1] + 4 * periodc + 7.5n
 set stop = "$&tstop"
 stop when time = $stop
 resume
 
-* HELD READS, INSTANTS AND STEP TIMES
+* HELD READS, INSTANTS, STEP TIMES AND STEADY DELAYS
 * Channel k reads d1 in slot 4 period1 + k, d2 in slot 4 period2 + k, and its settled level a
-* period after that. The instants line is the first period's, for the skew.
+* period after that. The instants line is the first period's, for the skew. Every channel's
+* delay is also taken in period 5, where every slot holds the settled level, from the clk
+* source edge (n x 2.5 ns + 25 ps) that ends its slot. A delay near 0.5 ns keeps femtoseconds
+* in the six digits that echo prints.
 echo "d1 $&d1c" > tau_reads.txt
 echo "d2 $&d2c" >> tau_reads.txt
 echo "slot 2.5e-9" >> tau_reads.txt
@@ -112,12 +140,13 @@ let first1 = first[1]
 let first2 = first[2]
 let first3 = first[3]
 echo "instants $&first0 $&first1 $&first2 $&first3" >> tau_reads.txt
+let steady = 0 * vector(4)
 foreach k 0 1 2 3
   let diff = v(out{$k}p) - v(out{$k}n)
   let gatep = v(xdut.xbp{$k}.gatep) - v(xdut.vcm)
   let gaten = v(xdut.xbp{$k}.gaten) - v(xdut.vcm)
-  let period1 = 1 + ($k eq 0)
-  let period2 = 2 + ($k le 1)
+  let period1 = 2 + ($k eq 0)
+  let period2 = 3 + ($k le 1)
   let count1 = period1 + 1
   let count2 = period2 + 1
   let countset = period2 + 2
@@ -126,10 +155,12 @@ foreach k 0 1 2 3
   meas tran fallp2 when gatep=1.0 fall=$&count2 td=$&trel
   meas tran falln2 when gaten=1.0 fall=$&count2 td=$&trel
   meas tran fallset when gatep=1.0 fall=$&countset td=$&trel
+  meas tran steadyp when gatep=1.0 fall=6 td=$&trel
+  meas tran steadyn when gaten=1.0 fall=6 td=$&trel
   let inst1 = (fallp1 + falln1) / 2
   let inst2 = (fallp2 + falln2) / 2
-  let rise1 = 4 * period1 + $k - 3
-  let rise2 = 4 * period2 + $k - 3
+  let rise1 = 4 * period1 + $k - 7
+  let rise2 = 4 * period2 + $k - 7
   meas tran step1 when v(stp)=0.5 rise=$&rise1
   meas tran step2 when v(stp)=0.5 rise=$&rise2
   let tread = first[$k] + 7n
@@ -142,22 +173,9 @@ foreach k 0 1 2 3
   meas tran vset find diff at=$&tread
   echo "channel$k $&vpre $&vone $&vtwo $&vset" >> tau_reads.txt
   echo "timing$k $&inst1 $&step1 $&inst2 $&step2" >> tau_reads.txt
-  unlet fallp1 falln1 fallp2 falln2 fallset step1 step2 vpre vone vtwo vset
-end
-
-* STEADY SAMPLING DELAYS
-* The first period's instants still carry the start-up of the clocks, so every channel's
-* delay is also taken in period 3, from the clk source edge (n x 2.5 ns + 25 ps) that ends its
-* slot. A delay near 0.5 ns keeps femtoseconds in the six digits that echo prints.
-let steady = 0 * vector(4)
-foreach k 0 1 2 3
-  let gatep = v(xdut.xbp{$k}.gatep) - v(xdut.vcm)
-  let gaten = v(xdut.xbp{$k}.gaten) - v(xdut.vcm)
-  meas tran steadyp when gatep=1.0 fall=4 td=$&trel
-  meas tran steadyn when gaten=1.0 fall=4 td=$&trel
   let instant = (steadyp + steadyn) / 2
   let steady[$k] = instant - floor((instant - 25p) / 2.5n) * 2.5n - 25p
-  unlet steadyp steadyn
+  unlet fallp1 falln1 fallp2 falln2 fallset steadyp steadyn step1 step2 vpre vone vtwo vset
 end
 let steady0 = steady[0]
 let steady1 = steady[1]

@@ -97,8 +97,10 @@ end
 * READS AT EACH WINDOW'S END
 * Each recorded period starts at the clk edge that ends slot 0, where all four channels
 * sample. The reader takes testp - testn at the clk edges that end the four windows: falling
-* and rising in slot 2 (channels 0 and 1), then in slot 3 (channels 2 and 3). echo prints six
-* digits, so each edge is written as its offset from a whole nanosecond plus whole periods.
+* and rising in slot 2, then in slot 3. The sequencer turns the channel order from period to
+* period, so each read goes to the channel that the select pins name, and the record lists
+* every period's reads channel 0 first. echo prints six digits, so each edge is written as its
+* offset from a whole nanosecond plus whole periods.
 let test = v(testp) - v(testn)
 let test_cm = (v(testp) + v(testn)) / 2
 let select = v(msel0) + 2 * v(msel1)
@@ -113,6 +115,8 @@ echo "bias_vcm $&bias_vcm" >> tester_record.txt
 let cm_sum = 0
 let cm_count = 0
 let period = 0
+let reads = vector(4)
+let seen = vector(4)
 while period < pulses and period < 32
   let pulse = period + 1
   let trecord = -1
@@ -127,10 +131,11 @@ while period < pulses and period < 32
   let offset = tedge - origin - period * 10n
   echo "edge$&period $&offset" >> tester_record.txt
   let from = tedge + 2.6n
-  let channel = 0
-  while channel < 4
+  let seen = 0 * seen
+  let window = 0
+  while window < 4
     let tread = -1
-    if channel eq 0 or channel eq 2
+    if window eq 0 or window eq 2
       meas tran tread when v(clk)=$&vhalf fall=1 td=$&from
     else
       meas tran tread when v(clk)=$&vhalf rise=1 td=$&from
@@ -141,17 +146,28 @@ while period < pulses and period < 32
     meas tran held find test at=$&tread
     meas tran held_cm find test_cm at=$&tread
     meas tran selected find select at=$&tread
-    if abs(selected - channel * vddc) > 0.1
-      echo "error: period $&period reads channel $&channel with select pins at $&selected V"
+    let channel = floor(selected / vddc + 0.5)
+    if channel lt 0 or channel gt 3 or abs(selected - channel * vddc) > 0.1
+      echo "error: window $&window of period $&period has its select pins at $&selected V"
+    else
+      if seen[$&channel] > 0
+        echo "error: period $&period reads channel $&channel twice"
+      end
+      let seen[$&channel] = 1
+      let reads[$&channel] = held
     end
     if tread < 0 or tread > tlast
-      echo "error: no clk edge ends window $&channel of period $&period"
-    else
-      echo "$&held" >> tester_record.txt
+      echo "error: no clk edge ends window $&window of period $&period"
     end
     let cm_sum = cm_sum + held_cm
     let cm_count = cm_count + 1
     let from = tread
+    let window = window + 1
+  end
+  let channel = 0
+  while channel < 4
+    let value = reads[$&channel]
+    echo "$&value" >> tester_record.txt
     let channel = channel + 1
   end
   let period = period + 1

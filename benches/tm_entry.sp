@@ -8,6 +8,7 @@
 .param sample=0.2 $ A step of every channel, differential
 .param tmen=250.005n $ after vcm has recovered from the sampling at 2 ns, and off the 10 ps print grid
 .csparam vhalf={vdd/2}
+.csparam tend={tmen+301n} $ tg's final level is read 300 ns after the men edge
 
 * ONE HELD SIDE
 * B is reset to vcm until 2 ns and then floats, A is held through an S_h nfet and
@@ -57,13 +58,13 @@ xtm o0p o0n o1p o1n o2p o2n o3p o3n vss vss men vss ocm itest testp testn vdd vs
 cltp testp 0 2p
 cltn testn 0 2p
 
-.save v(pb) v(vcm) v(o0p) v(o0n) v(o1p) v(men)
+.save v(pb) v(vcm) v(o0p) v(o0n) v(o1p) v(men) v(xtm.tg) i(vdd)
 .options klu
 
 .control
-tran 10p 300n 0 20p
+tran 10p $&tend 0 20p
 let tlast = time[length(time)-1]
-let complete = tlast ge 299.99n
+let complete = tlast ge 0.9999*tend
 
 * LEVELS BEFORE ENTRY
 meas tran t_men when v(men)=$&vhalf rise=1
@@ -90,6 +91,28 @@ meas tran out_late max out_err from=$&tcheck to=300n
 let pb_entry_pct = 100 * pb_late / pb_v
 let vcm_entry_pct = 100 * vcm_late / vcm_v
 let out_entry_pct = 100 * out_late / o0p_v
+
+* DRIVER BIAS SETTLING
+* tg and the supply current are each judged against their level 300 ns after the
+* edge. Each settling time runs from the men edge to the last exit from a band of
+* 1 % of the step at entry (the supply step holds the drivers and their bias).
+let tfinal = t_men + 300n
+meas tran tg_pre find v(xtm.tg) at=$&tpre
+meas tran tg_final find v(xtm.tg) at=$&tfinal
+let tg_band = 0.01 * abs(tg_pre - tg_final)
+let tg_err = abs(v(xtm.tg) - tg_final)
+meas tran tg_exit when tg_err=$&tg_band cross=last from=$&t_men
+let tg_settle_ns = 1e9 * (tg_exit - t_men)
+let tpre_start = t_men - 10n
+meas tran supply_pre avg i(vdd) from=$&tpre_start to=$&tpre
+let tfinal_start = tfinal - 10n
+meas tran supply_final avg i(vdd) from=$&tfinal_start to=$&tfinal
+let step_band = 0.01 * abs(supply_final - supply_pre)
+let supply_err = abs(i(vdd) - supply_final)
+meas tran supply_exit when supply_err=$&step_band cross=last from=$&t_men
+let supply_settle_ns = 1e9 * (supply_exit - t_men)
+let supply_step_ma = -1000 * (supply_final - supply_pre)
+
 let pb_jump_mv = 1000 * pb_jump
 let vcm_jump_mv = 1000 * vcm_jump
 let out_jump_mv = 1000 * out_jump
@@ -98,6 +121,8 @@ if complete = 0
   let pb_entry_pct = 100
   let vcm_entry_pct = 100
   let out_entry_pct = 100
+  let tg_settle_ns = 300
+  let supply_settle_ns = 300
 end
 echo "pb = $&pb_v"
 echo "vcm = $&vcm_v"
@@ -109,5 +134,9 @@ echo "out_jump_mv = $&out_jump_mv"
 echo "pb_entry_pct = $&pb_entry_pct"
 echo "vcm_entry_pct = $&vcm_entry_pct"
 echo "out_entry_pct = $&out_entry_pct"
+echo "tg_final = $&tg_final"
+echo "tg_settle_ns = $&tg_settle_ns"
+echo "supply_step_ma = $&supply_step_ma"
+echo "supply_settle_ns = $&supply_settle_ns"
 .endc
 .end

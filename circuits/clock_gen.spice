@@ -23,15 +23,17 @@ Cw_clk_count clk_count vss 10f $ wire estimate
 * SAMPLING CLOCK
 * Every channel samples on this one buffered clk. Its rising edge reaches ckeb through one
 * hand-sized gate and the driver, so only those two stages and the switch differ by channel.
-Xclksample clk_in vss vss vdd vdd clk_sample sky130_fd_sc_hd__clkbuf_8
+* In tester mode all four gates fall on the same edge, and their Miller charge slows it. With
+* a clkbuf_8 a gate's threshold offset then gave 15 % more skew than in normal mode.
+Xclksample clk_in vss vss vdd vdd clk_sample sky130_fd_sc_hd__clkbuf_16 $ tester-mode slowdown 2 %, not 7 %
 Cw_clk_sample clk_sample vss 30f $ wire estimate, balanced to the four sampling gates
 
 * TRACK CLOCK
-* Tracks start on clk_track, one clkbuf_2 after clk, which keeps ck and cke 170 ps clear of
+* Tracks start on clk_track, one clkbuf_4 after clk, which keeps ck and cke 170 ps clear of
 * the previous channel's sampling edge at ff and leaves a 2.14 ns track at ss -40 C. The
 * delay cells swing too far between corners to do both. slot_start is high around the edge
 * that starts slot 0, in both modes.
-Xclktrack clk_in vss vss vdd vdd clk_track sky130_fd_sc_hd__clkbuf_2
+Xclktrack clk_in vss vss vdd vdd clk_track sky130_fd_sc_hd__clkbuf_4 $ the clkbuf_16 moves the sampling edge 28 ps earlier
 Cw_clk_track clk_track vss 20f $ wire estimate
 Xslotstart clk_retime in_slot3 rst_sync vss vss vdd vdd slot_start sky130_fd_sc_hd__dfrtn_1
 

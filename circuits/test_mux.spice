@@ -49,9 +49,20 @@ Cw_dn dn vss 40f $ wire estimate
 
 * DRIVER BIAS
 * The drivers take their own leg from ibias (itest), so pb and the hold buffers
-* never see the tail gates. With men low the switch is open and tg sits at vdd.
-XES tg men itest vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTD tg tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20 uA, 26.7 uA per 8 um unit
+* never see the tail gates. With men low the switch is open, leg and tg sit at vdd
+* and mid at vss, so the bias draws nothing.
+* The 20 uA leg charges only the small gates on leg, and two mirrors raise it to
+* 480 uA for the tg diode, which brings tg within 1 % in 14 ns after men rises. The
+* leg alone took up to 190 ns to charge the 1060 um2 of tail gates. The mirrors add
+* 0.56 mA in tester mode.
+XES leg men itest vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD leg leg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, small so leg settles in about 3 ns
+XLM mid leg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 x XLD, 80 uA. l=1 because its drain sits up to 0.4 V from leg
+XLUP leg men vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD mid mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, l=1 as tg sits up to 0.6 V above mid
+XMM tg mid vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 6 x XMD, 480 uA into the tg diode
+XMDN mid menb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks mid, so XMM cannot pull on tg in normal mode
+XTD tg tg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=18 ad=20.88 as=23.2 pd=149.2 ps=165.8 $ 18 units, 26.7 uA each as in the tails
 XEUP tg men vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P SIDE DRIVER

@@ -275,15 +275,20 @@ Tester mode
 -----------
 
 In tester mode the sequencer (``rtl/sequencer.sv``) raises tm and men, locks to
-frame and waits 20 periods, then records 32 periods. clock_gen takes tm at
+frame and waits four periods, then records 32 periods. clock_gen takes tm at
 the edge that ends slot 1, after which all four channels track in slot 0 and
 sample on the clk edge that ends it. In each recorded period the driver is
-reset in slot 1, and the multiplexer visits channels 0 to 3 in the four half
-periods of slots 2 and 3. The digitiser reads testp - testn at the clk edge that
-ends each window, and ``scripts/tester.tcl`` fits each channel's phase at the
-196.875 MHz tone (32 periods hold 63 cycles). A channel's effective sampling
-delay is its phase over 2 pi f, relative to the channel mean, so it holds the
-channel's clock skew and its bandwidth error together.
+reset in slot 1, and the multiplexer reads the four channels in the four half
+periods of slots 2 and 3. The order turns from period to period: window w of
+recorded period p reads channel w XOR (p mod 4), so over any four periods every
+channel is read once in every window, and what a window's position adds to its
+reads (the held output's settling since the sample, the driver's history) falls
+on all four channels alike. The digitiser reads testp - testn at the clk edge
+that ends each window and files each read under the channel its select pins
+name, and ``scripts/tester.tcl`` fits each channel's phase at the 196.875 MHz
+tone (32 periods hold 63 cycles). A channel's effective sampling delay is its
+phase over 2 pi f, relative to the channel mean, so it holds the channel's
+clock skew and its bandwidth error together.
 
 The reference is a normal-mode transient of the same mismatch sample, each
 channel's 32 held reads fitted alone (delay less k x 2.5 ns). The kick that the
@@ -431,6 +436,6 @@ named row must fail.
      - lvs (``signoff/thistle_core.toml``)
      - caught
    * - mux_order
-     - the sequencer visits channels 0-2-1-3
+     - the sequencer swaps its select bits (0-2-1-3 in a period of order 0)
      - seq_bench
      - caught (9216 failed checks)

@@ -235,8 +235,23 @@ Benches
 - **One run in place of two.** The instants were found in a short first run
   and the steps placed in a second run from time zero. The first run's coarser
   time step put the steps up to 2.5 ps off, and it cost a quarter of the CPU.
-  The bench now stops its one run at channel 3's first sampling instant,
-  writes the step waveform into the source (alter) and resumes.
+  The bench now stops its one run at channel 3's sampling instant in the
+  second period, writes the step waveform into the source (alter) and resumes.
+- **Steps placed from start-up instants.** The steps were placed from the
+  first period's instants, which fall in vcm's start-up dip (1.09 to 1.13 V
+  against 1.21 V once it recovers at 25 to 30 ns). Later instants come earlier
+  with vcm, so at ss_hot the steps landed 6.7 to 8.1 ps off their plan, and
+  after the mid-run alter ngspice drops the PWL breakpoints, which put step
+  edges on the 20 ps time grid and added up to 1.7 ps more. A healthy channel
+  came within 1 ps of the 10 ps tolerance, and channel 2 under the planted
+  fault cboot_cut (its S_b gate tops out at vcm + 1.08 to 1.16 V) went past it,
+  so the record was refused. The bench now holds the input low for two periods,
+  places the steps from the second period's instants, and writes breakpoints
+  every 0.5 ns into the placeholder source. Steps land within 1.3 ps of plan at
+  the locked corners (2.0 ps at worst on the 30 samples), the faulty channel is
+  measured at every corner, and the healthy time constants fell by up to 4.5 %
+  (ss_hot), because the reads no longer come 4 to 10 ps early, where the
+  response is not yet single-pole. The run is 10 ns longer.
 - **Different history for channel 0.** Each channel's read followed the
   previous channel's pulse, except channel 0's in each step period, which
   followed a slot with another step delay or none. A lead-in slot before each
@@ -335,6 +350,20 @@ Tester sequencer
   route violation. Nine clock pins and the gate load the clk port directly
   (about 47 fF), and the constraints give clk no driving cell, so a weak clk
   driver eats into the 0.14 ns.
+- **Turned channel order, first form.** To read every channel in every window,
+  msel0 became a mux of two registered halves selected by clk, one for the low
+  and one for the high halves of slots 2 and 3, set at the edge that starts
+  slot 2. A half then had half a period to pass the mux (0.56 ns of mux2_4 after
+  0.75 ns of dfrtp_1), and the flow closed at -0.18 ns. Kept inverted into a
+  mux2i, the set flops' 1.12 ns clock-to-output gave -0.19 ns, and a
+  falling-edge flop for the high half gave -0.80 ns.
+- **Fix: halves set a slot early.** Both halves now change only at the edges
+  that start slots 1 and 0, where trst holds the driver in reset, so every
+  window edge on msel0 comes from clk through the mux select. The constraints
+  give the halves a two-cycle path to msel0. Setup slack is +0.05 ns at slow,
+  hold +0.10 ns at fast, with no route violation. In odd orders msel0 still
+  pulses high for one clock-to-output delay after the edge that ends window 3,
+  after the read and while trst rises.
 - **Icarus and $isunknown.** ``$isunknown({a, b})`` returned 1 for known
   values, so the reset test reduces with XOR and compares with 1'bx instead.
 
@@ -354,7 +383,8 @@ transistors read 77.21 dB (``sndr``), limited by the fs/2 - fin image (bin 33,
   channel samples within 60 fs of the others. This agreement is an artifact and
   is not claimed.
 - **Attempt 2, steady delays.** The tau deck now also prints each channel's
-  delay in period 3 (``steady_delays``), which the model uses. The model reads
+  delay in a later period (``steady_delays``, period 3 then, period 5 since the
+  steps moved), which the model uses. The model reads
   80.55 dB, 3.34 dB above the transistors. The staircase of static levels was
   reworked on the way: a six-period lead-in at 0 V while the hold bias recovers
   from the clocks' start, the offsets read at 0 V, and every read level entered
@@ -407,7 +437,13 @@ tester_delay is not met.
   about 2.15 % of the previous held value away from their reset level. The
   multiplexer and driver add the rest. So reads in tester mode are not static
   functions of the period's sample, as the plan assumed (R5).
-- **Next.** Read every channel the same time after the sample, or let the held
-  output settle within 3.75 ns; a step or two-tone record would separate memory
-  of the previous sample from track current through S_b. A longer lead alone
-  cannot meet the row.
+- **Attempt 3, the channel order turned every period.** Window w of recorded
+  period p now reads channel w XOR (p mod 4), so over any four periods every
+  channel is read once in every window and whatever a window's position adds
+  falls on all four alike. The ratio fell to 0.75, 0.56 and 1.39 on the three
+  samples (tester residual 0.35 to 0.40 %). On samples 2 and 3 the tester's
+  delays are about 1.2 times the reference's (sample 3: +2.79, +0.88, -1.99,
+  -1.69 ps against +2.33, +0.76, -1.56, -1.53 ps), so the worst channel of
+  sample 3 lies 0.43 ps off where 0.31 ps is allowed. The delays are mostly
+  clock skew, so the sampling edges themselves seem to differ between the modes,
+  where all four channels sample on one edge in tester mode.

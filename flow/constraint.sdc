@@ -31,3 +31,10 @@ set_output_delay -clock clk -clock_fall -min 0 -add_delay $windows
 set_output_delay -clock clk -max 0.5 [get_ports {tm men record done}]
 set_output_delay -clock clk -min 0 [get_ports {tm men record done}]
 set_load 0.01 [all_outputs]
+
+# WINDOW HALVES
+# low_half and high_half change only at the edges that start slots 1 and 0, where trst holds
+# the driver in reset for the half period that follows, so msel0 needs them a period later.
+set halves [get_cells {low_half* high_half*}]
+set_multicycle_path -setup 2 -from $halves -to [get_ports msel0]
+set_multicycle_path -hold 1 -from $halves -to [get_ports msel0]

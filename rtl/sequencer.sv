@@ -14,9 +14,9 @@ module sequencer (
     output logic done
 );
 
-    // The test driver's bias (tg) takes about 90 ns after men rises to come within 10 % of its
-    // level. Reads taken earlier put the entry into the phases.
-    localparam int LEAD = 20;    // whole periods from the lock to the first recorded one
+    // The test driver's bias settles within 1 % about 15 ns after men rises, and the held
+    // outputs, pb and vcm within 0.1 % 20 ns after it.
+    localparam int LEAD = 4;     // whole periods from the lock to the first recorded one
     localparam int RECORDS = 32;
     localparam int LAST = LEAD + RECORDS;
 
@@ -78,27 +78,47 @@ module sequencer (
         end
     end
 
+    // WINDOW ORDER
+    // Window w of a recorded period reads channel w ^ order, and order steps once a recorded
+    // period, so over four periods every channel is read once in every window. Whatever a
+    // window's position adds to its read (settling since the sample, the driver's history)
+    // then falls on every channel alike and drops out of their relative delays.
+    logic [1:0] order;
+
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync)
+            order <= 2'd0;
+        else if (slot3 && record)
+            order <= order + 2'd1;
+    end
+
     // WINDOW STAGE
     // These registers, the msel0 gate and every register that takes frame hang on the clk
     // port rather than on the tree (flow/port_stage.tcl), so each window edge comes one
     // clock-to-output delay after its clk edge. Their inputs are settled a slot ahead.
-    logic channel_slots;         // slot 2 or 3 of a recorded period
+    logic low_half;              // msel0 in the low halves of slots 1 to 3
+    logic high_half;             // msel0 in the high halves of slots 1 to 3
 
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
             trst <= 1'b0;
             msel1 <= 1'b0;
-            channel_slots <= 1'b0;
+            low_half <= 1'b0;
+            high_half <= 1'b0;
         end else begin
             trst <= !reads_next;
-            msel1 <= slot3_next;
-            channel_slots <= reads_next;
+            msel1 <= order[1] ? reads_next && !slot3_next : slot3_next;
+            low_half <= (frame ? record_due : low_half && !slot3) && !order[0];
+            high_half <= (frame ? record_due : high_half && !slot3) && order[0];
         end
     end
 
-    // Channels 1 and 3 start on the falling edge, which msel0 takes from clk itself.
-    // channel_slots moves only while clk is high and msel0 is held low, so msel0 cannot glitch.
-    assign msel0 = channel_slots && !clk;
+    // msel0 takes every window edge from clk itself. The halves change only at the edges
+    // that start slots 1 and 0, while trst holds the driver in reset, so msel0 follows them
+    // a period and a half before the next read (a multicycle path in flow/constraint.sdc).
+    // In odd orders high_half falls only after the rising edge that ends window 3, so msel0
+    // pulses high for one clock-to-output delay there, after the read and while trst rises.
+    assign msel0 = clk ? high_half : low_half;
     assign tm = active;
     assign men = active;
 

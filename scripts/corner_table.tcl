@@ -1,15 +1,7 @@
 #!/usr/bin/env tclsh
 # Prints every row's figure of a signoff sim run beside its limit, one line a row and corner.
 
-proc read_lines {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    return $lines
-}
+source [file join [file dirname [info script]] files.tcl]
 
 # The bounds of every [[spec]] row in the configuration files given: name -> {min max unit}
 proc spec_limits {paths} {
@@ -17,7 +9,7 @@ proc spec_limits {paths} {
     foreach path $paths {
         set name ""
         set inside 0
-        foreach line [read_lines $path] {
+        foreach line [split [files::read $path] \n] {
             set line [string trim $line]
             if {[string index $line 0] eq "\["} {
                 set name ""
@@ -41,17 +33,12 @@ proc spec_limits {paths} {
 
 proc corner_table {values configurations} {
     set limits [spec_limits $configurations]
-    set lines [read_lines $values]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$values: unexpected header: [lindex $lines 0]"
-    }
     set output [list "| row | corner | figure | limit | netlist |" "|---|---|---|---|---|"]
-    foreach line [lrange $lines 1 end] {
-        set cells [split $line ,]
-        if {[llength $cells] != 5 || ![string is double -strict [lindex $cells 2]]} {
-            error "$values: cannot read line: $line"
+    foreach entry [files::read_values $values] {
+        lassign [dict values $entry] name where value unit netlist
+        if {![string is double -strict $value]} {
+            error "$values: row $name at $where has no number: $value"
         }
-        lassign $cells name where value unit netlist
         if {![dict exists $limits $name]} {
             error "$values: row $name is in no configuration given"
         }

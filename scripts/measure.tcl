@@ -1,5 +1,7 @@
 # Measurements on held samples: coherent spectrum, per-channel fit, track time constant.
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval measure {
     variable pi [expr {acos(-1.0)}]
     variable channels 4
@@ -10,12 +12,7 @@ namespace eval measure {
 
 # Reads "key value" header lines and bare sample lines. Any other line is an error.
 proc measure::read_record {path} {
-    if {![file readable $path]} {
-        error "no record at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [files::read $path]
 
     set header [dict create]
     set samples {}

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Model bench: block simulations at the run's corner, the channel fit, then the real-number model's SNDR.
 
+source [file join [file dirname [info script]] files.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] model_fit.tcl]
 
@@ -11,22 +12,6 @@ namespace eval model_bench {
 }
 
 # DECKS
-
-proc model_bench::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc model_bench::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # The rig of the block decks: the corner's header and the run's netlist, track_hold one
 # level above it, then benches/track_hold.inc without its circuit includes and with its other
@@ -122,7 +107,7 @@ proc model_bench::simulate {directory decks} {
 
 # ngspice exits 0 after a failed measure or an aborted transient, so its log decides.
 proc model_bench::check_log {path} {
-    set text [read_text $path]
+    set text [files::read $path]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M|timestep too small|simulation\(s\) aborted|\mfailed!} $line]} {
             error "[file tail $path]: [string trim $line]"
@@ -150,7 +135,7 @@ proc model_bench::run_model {directory parameters} {
     cd $directory
     set status [catch {exec vvp -n $image 2>@1} output]
     cd $here
-    write_text [file join $directory model_tb.log] $output
+    files::write [file join $directory model_tb.log] $output
     if {$status || [regexp -nocase -line {^\s*error} $output]} {
         error "model_tb: $output"
     }
@@ -172,9 +157,7 @@ proc model_bench::main {} {
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
     foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            error "cannot read $path"
-        }
+        files::require $path
     }
 
     # Decks from the bench texts of this run
@@ -182,11 +165,11 @@ proc model_bench::main {} {
         file delete -- [file join $directory $record]
     }
     set benches [file join $root benches]
-    set header_text [read_text $header]
-    write_text [file join $directory track_hold.inc] [rig_text [read_text [file join $benches track_hold.inc]] \
+    set header_text [files::read $header]
+    files::write [file join $directory track_hold.inc] [rig_text [files::read [file join $benches track_hold.inc]] \
         $benches $header $netlist [file join $root circuits track_hold.spice]]
     foreach deck {tau.sp levels.sp} {
-        write_text [file join $directory $deck] [deck_text [read_text [file join $benches $deck]] $header_text]
+        files::write [file join $directory $deck] [deck_text [files::read [file join $benches $deck]] $header_text]
     }
     simulate $directory {tau.sp levels.sp}
 

@@ -1,22 +1,14 @@
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval seq_flow {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
-
-proc seq_flow::read_text {path} {
-    if {![file readable $path]} {
-        error "no report at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # ROUTING
 # The detailed router prints a count after each of its passes, and the last one stands. A
 # log without the router's closing line is cut short.
 proc seq_flow::route_violations {path} {
-    set text [read_text $path]
+    set text [files::read $path]
     set counts [regexp -all -inline {Number of violations = (\d+)} $text]
     if {[llength $counts] == 0} {
         error "$path has no violation count"
@@ -31,7 +23,7 @@ proc seq_flow::route_violations {path} {
 # One line "CORNER setup_ns X hold_ns Y" for each corner, from flow/corner_slack.tcl.
 proc seq_flow::corner_slacks {path corners} {
     variable number
-    set text [read_text $path]
+    set text [files::read $path]
     set slacks [dict create]
     foreach corner $corners {
         set found [regexp -all -line -inline "^$corner setup_ns ($number) hold_ns ($number)\$" $text]

@@ -2,6 +2,7 @@
 # The tester bench of one corner and sample: tester-mode and reference transients, then the phase fit.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts files.tcl]
 source [file join $root scripts tester.tcl]
 
 namespace eval tester_bench {
@@ -23,29 +24,13 @@ proc tester_bench::setting {name {default ""}} {
     return $default
 }
 
-proc tester_bench::read_file {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc tester_bench::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # KIT CELLS
 
 # The sequencer's buffers are no block's cells, so the netlist does not carry them.
 proc tester_bench::kit_cells {target} {
     variable kit_library
     variable kit_cells
-    set text [read_file [file join $::env(PDK_ROOT) $kit_library]]
+    set text [files::read [file join $::env(PDK_ROOT) $kit_library]]
     set found {}
     foreach cell $kit_cells {
         set start [string first "\n.subckt $cell " $text]
@@ -55,7 +40,7 @@ proc tester_bench::kit_cells {target} {
         }
         append found [string range $text [expr {$start + 1}] [expr {$end + 5}]] \n
     }
-    write_file $target $found
+    files::write $target $found
 }
 
 # SEQUENCER
@@ -72,11 +57,11 @@ proc tester_bench::compile {rtl folder} {
 # DECKS
 
 proc tester_bench::fill {template target fields} {
-    set text [string map $fields [read_file $template]]
+    set text [string map $fields [files::read $template]]
     if {[regexp {@[a-z_]+@} $text field]} {
         error "[file tail $template]: $field is not filled in"
     }
-    write_file $target $text
+    files::write $target $text
 }
 
 # Both decks run at once, one thread each; ngspice exits 0 after most failures, so the logs are read.
@@ -105,7 +90,7 @@ proc tester_bench::simulate {folder} {
     set reversal 0.0
     foreach deck $decks {
         set lines {}
-        foreach line [split [read_file [file join $folder $deck.log]] \n] {
+        foreach line [split [files::read [file join $folder $deck.log]] \n] {
             if {[regexp {time reversal \(([-0-9.e+]+)->([-0-9.e+]+)\) in Icarus Shim VPI} $line -> ahead back]} {
                 incr reversals
                 set reversal [expr {max($reversal, $ahead - $back)}]
@@ -138,11 +123,8 @@ proc tester_bench::main {arguments} {
     if {![string is double -strict $duty] || $duty < 0.4 || $duty > 0.6} {
         error "SIGNOFF_DUTY $duty lies outside 0.4 to 0.6"
     }
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            error "no file at $path"
-        }
-    }
+    files::require $header
+    files::require $netlist
     foreach {deck record} $records {
         file delete [file join $folder $record]
     }

@@ -121,7 +121,7 @@ test sndr-negative-offset {a -3 mV offset on channel 1 reads as -3 mV} -body {
 
 test sndr-missing-file {a missing record fails with a message} -body {
     run_script sndr.tcl [file join $work absent.txt]
-} -match glob -result {1 {*no record at*}}
+} -match glob -result {1 {*no readable file at*}}
 
 test sndr-truncated {a record cut short of its announced reads fails} -body {
     run_script sndr.tcl [sndr_record short.txt {} {1 1 1 1} {0 0 0 0} 127 128]
@@ -198,11 +198,16 @@ test tau-spread {channels of 50, 51, 50 and 50 ps spread by 1/50.25 of the mean}
     near [dict get $result spread_pct] 1.99005 1e-4
 } -result 1
 
+test tau-late-within-tolerance {channel 2 sampling 9 ps after the instant its steps were placed from still reads 60 ps from the planned delays} -body {
+    set result [measure::tau_report [tau_record late.txt {60e-12 60e-12 60e-12 60e-12} shifts {0 0 9e-12 0} follow 0]]
+    near [dict get $result tau2_ps] 60.0 1e-6
+} -result 1
+
 # TAU BAD INPUT
 
 test tau-missing-file {a missing record fails} -body {
     run_script tau.tcl [file join $work none.txt]
-} -match glob -result {1 {*no record at*}}
+} -match glob -result {1 {*no readable file at*}}
 
 test tau-missing-channel {a record with three channels fails} -body {
     run_script tau.tcl [tau_record three.txt {60e-12 60e-12 60e-12}]
@@ -223,6 +228,10 @@ test tau-overshoot {reads on both sides of the settled level fail} -body {
 test tau-steps-not-following {steps left at channel 0's instant plus k slots, with channel 2 sampling 40 ps late, fail} -body {
     run_script tau.tcl [tau_record fixed.txt {50e-12 50e-12 50e-12 50e-12} shifts {0 0 40e-12 0} follow 0]
 } -match glob -result {1 {*channel 2's step lies 90.0 ps before its sampling instant, not 50.0 ps*}}
+
+test tau-late-beyond-tolerance {channel 2 sampling 11 ps after the instant its steps were placed from fails} -body {
+    run_script tau.tcl [tau_record too_late.txt {60e-12 60e-12 60e-12 60e-12} shifts {0 0 11e-12 0} follow 0]
+} -match glob -result {1 {*channel 2's step lies 61.0 ps before its sampling instant, not 50.0 ps*}}
 
 test tau-missing-timing {a record without a channel's timing line fails} -body {
     run_script tau.tcl [file join $cases tau_no_timing.txt]

@@ -135,7 +135,7 @@ test steady-delays-absolute {an absolute instant in place of a delay fails} -bod
 
 test levels-missing-file {a missing record fails} -body {
     model_fit::levels_report [file join $work none.txt]
-} -returnCodes error -match glob -result {*no record at*}
+} -returnCodes error -match glob -result {*no readable file at*}
 
 test levels-garbled {a non-number in a channel line fails} -body {
     model_fit::levels_report [file join $cases model_levels_garbled.txt]

@@ -25,7 +25,7 @@ test route-cut {a log that stops before the end of routing fails} -body {
 
 test route-missing {a missing log fails} -body {
     seq_flow::route_violations [case absent.txt]
-} -returnCodes error -match glob -result {no report at *}
+} -returnCodes error -result "no readable file at [case absent.txt]"
 
 # TIMING
 test slack-known {each corner's pair is read as written} -body {
@@ -56,7 +56,7 @@ test slack-twice {a corner given twice fails} -body {
 
 test slack-missing {a missing report fails} -body {
     seq_flow::corner_slacks [case absent.txt] {slow fast}
-} -returnCodes error -match glob -result {no report at *}
+} -returnCodes error -result "no readable file at [case absent.txt]"
 
 # PRINTED FIGURES
 test figure-lines {figures are printed as name = number} -body {

@@ -209,7 +209,7 @@ test tester-missing-header {a record without its origin line fails} -body {
 
 test tester-missing-file {a missing reference record fails} -body {
     run_script tester.tcl [tester_record present.txt {0 0 0 0}] [file join $work absent.txt]
-} -match glob -result {1 {*no record at*}}
+} -match glob -result {1 {*no readable file at*}}
 
 test tester-prints-figures {the script prints name = number lines, the ratio among them} -body {
     set delays {30e-12 -10e-12 -5e-12 -15e-12}
