@@ -12,7 +12,6 @@
 .param period=10n
 .csparam d1c={d1}
 .csparam d2c={d2}
-.csparam trel={trelease}
 .csparam periodc={period}
 .csparam edgec={edge}
 .csparam tfallc={tfall}
@@ -74,20 +73,21 @@ delete all
 * SAMPLING INSTANTS: BOTH S_B GATES FALLING THROUGH VCM + 1.0 V
 * The steps are placed from the second period's instants. Through the first period vcm is
 * still about 0.1 V low after the clocks start, and every instant moves with it, by 7 to 8 ps
-* at ss_hot and more where the boost is weak.
-let first = 0 * vector(4)
+* at ss_hot and more where the boost is weak. A weak first boost can also cross the level
+* more than once, so every instant is the first crossing in a window of one slot around its
+* expected time, counted from channel 3's second instant, where the run stopped.
+let third = time[length(time) - 1]
 let second = 0 * vector(4)
 foreach k 0 1 2 3
   let gatep = v(xdut.xbp{$k}.gatep) - v(xdut.vcm)
   let gaten = v(xdut.xbp{$k}.gaten) - v(xdut.vcm)
-  meas tran fallp when gatep=1.0 fall=1 td=$&trel
-  meas tran falln when gaten=1.0 fall=1 td=$&trel
-  meas tran nextp when gatep=1.0 fall=2 td=$&trel
-  meas tran nextn when gaten=1.0 fall=2 td=$&trel
-  let first[$k] = (fallp + falln) / 2
+  let from = third - (3 - $k) * 2.5n - 1.25n
+  meas tran nextp when gatep=1.0 fall=1 td=$&from
+  meas tran nextn when gaten=1.0 fall=1 td=$&from
   let second[$k] = (nextp + nextn) / 2
-  unlet fallp falln nextp nextn
+  unlet nextp nextn
 end
+let first = second - periodc
 
 * STEPS FROM EACH SLOT'S OWN INSTANT
 let points = 0 * vector(78)
@@ -128,18 +128,19 @@ resume
 
 * HELD READS, INSTANTS, STEP TIMES AND STEADY DELAYS
 * Channel k reads d1 in slot 4 period1 + k, d2 in slot 4 period2 + k, and its settled level a
-* period after that. The instants line is the first period's, for the skew. Every channel's
+* period after that. The instants line is the second period's, for the skew. Every channel's
 * delay is also taken in period 5, where every slot holds the settled level, from the clk
 * source edge (n x 2.5 ns + 25 ps) that ends its slot. A delay near 0.5 ns keeps femtoseconds
-* in the six digits that echo prints.
+* in the six digits that echo prints. Each later instant is the first crossing in a window of
+* one slot around its period's place.
 echo "d1 $&d1c" > tau_reads.txt
 echo "d2 $&d2c" >> tau_reads.txt
 echo "slot 2.5e-9" >> tau_reads.txt
-let first0 = first[0]
-let first1 = first[1]
-let first2 = first[2]
-let first3 = first[3]
-echo "instants $&first0 $&first1 $&first2 $&first3" >> tau_reads.txt
+let second0 = second[0]
+let second1 = second[1]
+let second2 = second[2]
+let second3 = second[3]
+echo "instants $&second0 $&second1 $&second2 $&second3" >> tau_reads.txt
 let steady = 0 * vector(4)
 foreach k 0 1 2 3
   let diff = v(out{$k}p) - v(out{$k}n)
@@ -147,16 +148,17 @@ foreach k 0 1 2 3
   let gaten = v(xdut.xbp{$k}.gaten) - v(xdut.vcm)
   let period1 = 2 + ($k eq 0)
   let period2 = 3 + ($k le 1)
-  let count1 = period1 + 1
-  let count2 = period2 + 1
-  let countset = period2 + 2
-  meas tran fallp1 when gatep=1.0 fall=$&count1 td=$&trel
-  meas tran falln1 when gaten=1.0 fall=$&count1 td=$&trel
-  meas tran fallp2 when gatep=1.0 fall=$&count2 td=$&trel
-  meas tran falln2 when gaten=1.0 fall=$&count2 td=$&trel
-  meas tran fallset when gatep=1.0 fall=$&countset td=$&trel
-  meas tran steadyp when gatep=1.0 fall=6 td=$&trel
-  meas tran steadyn when gaten=1.0 fall=6 td=$&trel
+  let from1 = first[$k] + period1 * periodc - 1.25n
+  let from2 = first[$k] + period2 * periodc - 1.25n
+  let fromset = from2 + periodc
+  let fromsteady = first[$k] + 5 * periodc - 1.25n
+  meas tran fallp1 when gatep=1.0 fall=1 td=$&from1
+  meas tran falln1 when gaten=1.0 fall=1 td=$&from1
+  meas tran fallp2 when gatep=1.0 fall=1 td=$&from2
+  meas tran falln2 when gaten=1.0 fall=1 td=$&from2
+  meas tran fallset when gatep=1.0 fall=1 td=$&fromset
+  meas tran steadyp when gatep=1.0 fall=1 td=$&fromsteady
+  meas tran steadyn when gaten=1.0 fall=1 td=$&fromsteady
   let inst1 = (fallp1 + falln1) / 2
   let inst2 = (fallp2 + falln2) / 2
   let rise1 = 4 * period1 + $k - 7

@@ -32,7 +32,7 @@ Results
 -------
 
 The table holds each row's worst value at each corner, from one ``make crossed``
-run on the commit that adds this note, with the drawn core extracted and every
+run on the tree of the commit that last changed this table, with the drawn core extracted and every
 other block from its schematic (the table's netlist column reads schematic
 for all, because it names the configuration's kind). Noise is judged at 85 C,
 so ff_cold reads as ff_hot there. A star marks a figure outside its limit.
@@ -40,24 +40,25 @@ so ff_cold reads as ff_hot there. A star marks a figure outside its limit.
 ============================  ===========  ============  =========  =======  ==========  ==========  =========  =========
 row                           limit        ss_cold_plow  ff_lv_hot  ff_cold  sf_lv_cold  fs_lv_cold  sf_hv_hot  fs_hv_hot
 ============================  ===========  ============  =========  =======  ==========  ==========  =========  =========
-track_bw                      >= 2.00 GHz  3.32          2.60       4.61     3.56        3.17        3.28       2.85     
-hold_settle                   <= 5.00 ns   6.54 *        5.91 *     5.29 *   6.34 *      6.16 *      4.37       4.28     
-noise                         <= 300 uV    294           239        268      261         267         258        260      
-stability                     <= 10.0 %    9.34          6.80       5.86     7.87        8.29        7.76       8.03     
-stab_ripple                   <= 1.00 %    0.276         0.709      0.339    0.530       0.476       0.546      0.557    
-stab_step                     <= 33.0 %    17.3          3.73       7.19     7.47        8.96        6.12       5.88     
-driver_range                  <= 25.0 mV   10.4          8.81       7.83     3.82        25.6 *      3.95       19.2     
-entry_pb                      <= 0.100 %   0.013         0.019      0.010    0.013       0.013       0.016      0.016    
-entry_vcm                     <= 0.100 %   0.051         0.050      0.057    0.052       0.046       0.069      0.062    
-entry_out                     <= 0.100 %   0.006         0.008      0.006    0.004       0.006       0.013      0.021    
-test_residue                  <= 5.00 %    9.25 *        17.4 *     2.89     9.68 *      6.58 *      3.17       2.66     
-test_read                     >= 90.0 %    91.3          85.5 *     96.8     91.4        92.7        95.8       98.3     
-bsw_stress                    <= 2.10 V    2.06          1.93       2.07     1.96        2.05        2.07       2.07     
-bsw_junction                  >= -0.200 V  -0.192        -0.138     -0.188   -0.178      -0.176      -0.162     -0.152   
-tau_spread                    <= 0.200 %   0.237 *       0.603 *    0.314 *  0.670 *     0.453 *     0.220 *    0.314 *  
-track_time                    >= 2.10 ns   2.12          2.25       2.33     2.17        2.21        2.30       2.29     
-nonoverlap                    >= 100 ps    382           245        172      330         291         200        205      
-gap (tau bench, no row here)  >= 100 ps    754           418        273      633         556         309        285      
+track_bw                      >= 2.00 GHz  3.35          2.64       4.36     3.59        3.18        3.24       2.89
+hold_settle                   <= 5.00 ns   6.55 *        5.91 *     5.28 *   6.35 *      6.18 *      4.41       4.32
+noise                         <= 300 uV    294           239        268      261         267         258        260
+stability                     <= 10.0 %    9.34          6.80       5.86     7.87        8.29        7.76       8.03
+stab_ripple                   <= 1.00 %    0.276         0.709      0.339    0.530       0.476       0.546      0.557
+stab_step                     <= 33.0 %    17.5          3.84       7.32     7.73        9.02        5.88       5.82
+driver_range                  <= 25.0 mV   10.6          8.83       8.49     3.44        25.4 *      3.95       18.1
+entry_pb                      <= 0.100 %   0.011         0.018      0.010    0.011       0.013       0.015      0.015
+entry_vcm                     <= 0.100 %   0.047         0.047      0.054    0.045       0.045       0.063      0.061
+entry_out                     <= 0.100 %   0.005         0.008      0.006    0.003       0.005       0.012      0.013
+entry_bias                    <= 20.0 ns   11.7          13.4       10.7     11.7        11.6        12.5       13.5
+test_residue                  <= 5.00 %    10.5 *        17.4 *     2.81     11.2 *      6.56 *      3.17       2.25
+test_read                     >= 90.0 %    89.9 *        85.5 *     96.9     89.8 *      92.8        95.8       99.0
+bsw_stress                    <= 2.10 V    2.05          1.92       2.08     1.99        2.05        2.06       2.08
+bsw_junction                  >= -0.200 V  -0.190        -0.138     -0.184   -0.178      -0.181      -0.162     -0.153
+tau_spread                    <= 0.200 %   0.735 *       0.967 *    0.426 *  0.905 *     0.761 *     0.414 *    0.593 *
+track_time                    >= 2.10 ns   2.11          2.24       2.32     2.17        2.20        2.29       2.28
+nonoverlap                    >= 100 ps    386           256        178      331         302         213        222
+gap (tau bench, no row here)  >= 100 ps    776           429        279      636         585         323        302
 ============================  ===========  ============  =========  =======  ==========  ==========  =========  =========
 
 What failed
@@ -70,13 +71,16 @@ What failed
 - tau_spread misses 0.2 % at every crossing, as at the locked corners, and is on
   the pending list.
 - The test path leaves 6.6 to 17.4 % of the previous read at the low-supply
-  crossings and reads 85.5 % at ff 1.62 V 85 C, passives high. Its rows are
-  stated at tt and ff_hot, where the tester is judged, and the slow decode is a
-  known open point. Listed as crossed_test_path on the pending list.
-- driver_range reads 25.6 mV at fs 1.62 V, 85 C, against 25 mV: the test
+  crossings and reads 85.5 % at ff 1.62 V 85 C, passives high, and 89.8 and
+  89.9 % at sf and ss 1.62 V -40 C, where the driver's faster bias start-up
+  left its current up to 5 % lower at slow corners. Its rows are stated at tt
+  and ff_hot, where the tester is judged, and the slow decode is a known open
+  point. Listed as crossed_test_path on the pending list.
+- driver_range reads 25.4 mV at fs 1.62 V, 85 C, against 25 mV: the test
   driver's follower error at 0.15 V grows where its nfets are slow. Listed as
   crossed_driver_range on the pending list.
 - Nothing stopped working: every bench ran at every crossing, the bootstrap
-  stress stays within 2.1 V and -0.2 V (-0.192 V at ss 1.62 V -40 C with
-  passives low is the closest), and the gap from S_b(k) off to S_in(k+1)
-  closing is 273 ps or more.
+  stress stays within 2.1 V and -0.2 V (-0.190 V at ss 1.62 V -40 C with
+  passives low is the closest), the test driver's bias settles within 13.5 ns
+  everywhere, and the gap from S_b(k) off to S_in(k+1) closing is 279 ps or
+  more.

@@ -121,9 +121,10 @@ Performance
 -----------
 
 Every figure below comes from one whole sign-off run of both configurations
-(``make signoff``) on commit 6978511, except the tester's, which come from the
-tester bench run again on commit e07fc16 (the sequencer's lead grown from 4 to
-20 periods). Rows are judged at the four locked corners, with the
+(``make signoff``) on commit f07e919, except the tau bench's (track bandwidth,
+sigma_r, the slowest tau per corner), which come from the tau bench run again
+on the final commit after one mismatch sample had met a second crossing of a
+weak first boost. Rows are judged at the four locked corners, with the
 drawn core extracted by Magic (capacitance only) and every other block from its
 schematic with junction areas and wire estimates. Figures marked model come
 from the real-number model, and the noise figure is a ``.noise`` estimate, since
@@ -140,7 +141,7 @@ lies closest to the limit.
      - source
    * - SNDR at 96.875 MHz, 1 Vpp (sndr_tt, sndr)
      - at least 48 dB
-     - 77.2 dB at tt, 73.7 dB worst
+     - 77.3 dB at tt, 73.7 dB worst
      - ff_hot
      - extracted core
    * - SNDR at 196.875 MHz (sndr_196, stretch)
@@ -150,13 +151,13 @@ lies closest to the limit.
      - extracted core
    * - track bandwidth (track_bw)
      - at least 2 GHz
-     - 2.09 GHz (tau 76.3 ps)
+     - 2.20 GHz (tau 72.4 ps)
      - ss_hot
      - extracted core
    * - hold settling to 0.1 % (hold_settle)
      - at most 5 ns
-     - **6.57 ns, unmet**
-     - ss_cold (6.34 ns at ss_hot)
+     - **6.58 ns, unmet**
+     - ss_cold (6.35 ns at ss_hot)
      - extracted core
    * - sampled noise at 85 C (noise)
      - at most 300 uV
@@ -165,22 +166,22 @@ lies closest to the limit.
      - schematic, .noise estimate
    * - bandwidth mismatch sigma_r, channels 0 to 3 (sigma_r to sigma_r3)
      - at most 2 %
-     - 0.47, 0.46, 0.38, 0.40 %
+     - 0.50, 0.50, 0.46, 0.53 %
      - ss_cold, 30 samples
      - extracted core
    * - power at 1.8 V (power)
      - at most 13 mW
-     - 9.89 mW
+     - 9.93 mW
      - tt
      - extracted core
    * - overshoot of every feedback amplifier (stability)
      - at most 10 %
-     - 9.03 %
+     - 9.04 %
      - ss, -40 C
      - schematic
    * - model against transistors (goal model_error_db)
      - at most 1.5 dB
-     - **3.34 dB, unmet** (model 80.55 dB, transistors 77.21 dB)
+     - 0.22 dB (model 77.50 dB, transistors 77.28 dB), see below
      - tt
      - model and extracted core
    * - model Monte Carlo against equations 21 and 22 (model_mc)
@@ -190,7 +191,7 @@ lies closest to the limit.
      - model
    * - tester delay against the reference (tester_delay)
      - at most 1
-     - **6.6 to 12.4, unmet**
+     - **0.43 to 1.50, unmet**
      - tt, 3 samples
      - extracted core
    * - sequencer bench failures (seq_bench), unknown outputs after reset (seq_reset)
@@ -200,7 +201,7 @@ lies closest to the limit.
      - RTL in Icarus
    * - sequencer route violations, setup and hold slack (seq_route, seq_setup, seq_hold)
      - 0, at least 0 ns, at least 0 ns
-     - 0, 0.141 ns, 0.017 ns
+     - 0, 0.067 ns, 0.107 ns
      - slow (setup), fast (hold)
      - stock OpenROAD flow
 
@@ -217,36 +218,37 @@ Per corner:
      - held output common mode (V)
      - S_b to next S_in gap (ps)
    * - tt
-     - 77.2
-     - 79.3
-     - 49.5
-     - 9.89
+     - 77.3
+     - 79.4
+     - 50.1
+     - 9.93
      - 0.461 to 0.462
-     - 358
+     - 369
    * - ss_cold
-     - 76.9
-     - 79.6
-     - 60.7
-     - 7.46
+     - 76.6
+     - 79.3
+     - 59.1
+     - 7.49
      - 0.481 to 0.483
-     - 651
+     - 655
    * - ss_hot
-     - 78.9
-     - 83.6
-     - 76.3
-     - 8.10
+     - 78.4
+     - 82.0
+     - 72.4
+     - 8.13
      - 0.523 to 0.525
-     - 564
+     - 585
    * - ff_hot
      - 73.7
      - 77.2
-     - 43.9
-     - 12.63
+     - 45.3
+     - 12.68
      - 0.418 to 0.419
-     - 266
+     - 277
 
 The plots below are made by ``make plots`` (``scripts/plots.tcl``, gnuplot)
-from that run's folder, the tester's from the tester bench's own run.
+from that run's folder, with the tau bench's runs of the final commit in place
+of its own.
 
 Offsets and gains are untrimmed. Each channel's gain at tt is 0.828 to 0.829 of
 the input, and its offset is below 0.01 mV on nominal devices.
@@ -306,39 +308,37 @@ every corner (row sampling_gap), so the kick never reaches a sample.
      - tester less reference (ps)
      - delay_err_ratio
    * - 1
-     - +3.31, -0.86, -1.27, -1.18
-     - +0.83, +0.01, +0.16, -1.00
-     - +2.48, -0.87, -1.43, -0.18
-     - 12.4
+     - -0.27, +1.30, +0.14, -1.17
+     - -0.18, +1.11, -0.04, -0.89
+     - -0.09, +0.19, +0.19, -0.28
+     - 1.42
    * - 2
-     - +2.88, -0.39, -1.61, -0.88
-     - +0.39, +0.41, -0.26, -0.54
-     - +2.48, -0.80, -1.35, -0.34
-     - 12.4
+     - +0.10, +1.62, -1.45, -0.27
+     - +0.22, +1.25, -1.13, -0.33
+     - -0.12, +0.37, -0.32, +0.06
+     - 1.50
    * - 3
-     - +5.42, -0.09, -3.39, -1.94
-     - +2.33, +0.76, -1.56, -1.53
-     - +3.08, -0.84, -1.84, -0.40
-     - 6.6
+     - +0.38, -0.63, +0.33, -0.07
+     - +0.33, -0.55, +0.27, -0.05
+     - +0.05, -0.09, +0.06, -0.03
+     - 0.43
 
 .. image:: plots/tester_delays.png
    :width: 480
 
-The tester follows each sample's mismatch (its difference from the reference
-moves by at most 0.6 ps from sample to sample), but each window position adds
-its own delay, about +2.5 to +3.1 ps for channel 0, read first after the driver
-reset, -0.8 ps, -1.4 to -1.8 ps and -0.2 to -0.4 ps for the others. The row
-allows 0.2 ps here, so it is not met. The fit leaves 0.3 to 0.4 % of the tone
-as residual, against 0.005 % for the reference. With a lead of four periods the
-first recorded periods still carried the test driver's start-up (its bias comes
-within 10 % of its level 92 ns after men rises) and the ratio was 84 to 204.
-Of the window errors that remain, about +1.0, -0.7, -0.8 and +0.5 ps are
-already on the held outputs at the four read times, which are not yet settled
-at 3.75 ns, and the multiplexer and driver add the rest.
+The tester follows each sample's mismatch in sign and order, but its delays
+come out about 1.15 to 1.3 times the reference's, so two of the three samples
+miss the row (0.2 ps or 20 % allowed). The fit leaves 0.35 to 0.53 % of the
+tone as residual, against 0.005 % for the reference. Turning the channel order
+every period removed the window errors of up to 3.1 ps that a fixed order left
+(ratio 6.6 to 12.4 before). What remains lies in the sampling itself. In tester
+mode all four channels track together from the shared 25 ohm line, and vcm
+moves 27.5 mV from the clk edge to the instant against 5 mV in normal mode
+(``failures.rst``).
 
 ``make tester-duty`` runs the bench on the first two mismatch samples at both
-ends of the clk duty range (commit 843d61f). At 45 % the windows after the
-rising edges shrink to 1.125 ns and the ratio grows, at 55 % it falls:
+ends of the clk duty range. At 45 % the windows after the rising edges shrink
+to 1.125 ns and the residual grows:
 
 .. list-table::
    :header-rows: 1
@@ -347,14 +347,14 @@ rising edges shrink to 1.125 ns and the ratio grows, at 55 % it falls:
      - delay_err_ratio, samples 1 and 2
      - tester residual
    * - 45 %
-     - 17.3, 20.0
-     - 0.49, 0.45 %
+     - 1.34, 1.76
+     - 0.91, 1.51 %
    * - 50 % (the row)
-     - 12.4, 12.4
-     - 0.40, 0.32 %
+     - 1.42, 1.50
+     - 0.40, 0.35 %
    * - 55 %
-     - 8.8, 8.7
-     - 0.33, 0.26 %
+     - 1.41, 1.49
+     - 0.65, 0.56 %
 
 Real-number model
 -----------------
@@ -375,38 +375,45 @@ bench's 128-read record.
      - gain
      - a3 (1/V^2)
    * - 0
-     - 49.43
-     - 483.105
-     - 0.828838
-     - -3.04e-4
+     - 49.93
+     - 455.120
+     - 0.828929
+     - -2.82e-4
    * - 1
-     - 49.47
-     - 483.130
-     - 0.828869
-     - -2.97e-4
+     - 49.67
+     - 455.125
+     - 0.828958
+     - -2.68e-4
    * - 2
-     - 49.53
-     - 483.155
-     - 0.828903
-     - -2.97e-4
+     - 50.00
+     - 455.120
+     - 0.828993
+     - -2.75e-4
    * - 3
-     - 49.50
-     - 483.165
-     - 0.829037
-     - -3.04e-4
+     - 50.10
+     - 455.120
+     - 0.829128
+     - -2.82e-4
 
-The model reads 80.55 dB at tt against 77.21 dB on the transistors. The
-difference is a channel gain pattern of 1e-4 that appears at speed and forms
-late in the hold, which no static parameter holds (``failures.rst``). The model
-is still what the tester sequencer's bench runs around, and its own Monte Carlo
-of bandwidth mismatch alone at w0 tau = 0.8 and sigma_r = 1 % reads -45.39 dB
-of spur power against -45.34 dB from equations 21 and 22.
+The model reads 77.50 dB at tt against 77.28 dB on the transistors, so the
+goal model_error_db (1.5 dB) is met with 0.22 dB. The agreement should be read
+with care. The model's fs/2 - fin image now comes from the spread of the four
+time constants that the tau bench gives (0.86 % at tt), which is itself larger
+than the 0.2 % the tau bench aims at, partly because vcm still drifts through
+the bench's reads. With an earlier tau bench the four constants lay within
+0.2 %, the model read 80.55 dB, and the transistors' image was traced to a
+channel gain pattern that forms late in the hold (``failures.rst``). Two
+mechanisms of similar size may thus stand behind the same image.
+
+The model is also what the tester sequencer's bench runs around, and its own
+Monte Carlo of bandwidth mismatch alone at w0 tau = 0.8 and sigma_r = 1 % reads
+-45.39 dB of spur power against -45.34 dB from equations 21 and 22.
 
 With channel 2's boot capacitor cut to a fifth (the planted fault
-``tests/faults/cboot_cut.patch`` applied to a copy), the model bench takes
-tau2 = 56.88 ps at tt against 49.53 ps, and channel 2's delay moves 47 ps
-early, because its weaker gate passes vcm + 1.0 V sooner. The model then reads
-36.9 dB.
+``tests/faults/cboot_cut.patch`` applied to a copy of commit f07e919), the
+model bench takes tau2 = 55.58 ps at tt against 50.00 ps, and channel 2's delay
+moves 49 ps early (406.5 against 455.1 ps), because its weaker gate passes
+vcm + 1.0 V sooner. The model then reads 36.9 dB.
 
 Planted faults
 --------------
@@ -428,9 +435,9 @@ named row must fail.
    * - cboot_cut
      - channel 2's bottom-plate switches get a fifth of the boot capacitor
      - track_bw
-     - **not counted as caught**: 1.79 GHz at ss_cold (tau2 88.8 ps), but the tau
-       bench refuses the ss_hot record, where channel 2's gate barely passes
-       vcm + 1.0 V and its instant wanders 13 ps between periods
+     - caught: 1.72 GHz at ss_hot (tau2 92.7 ps) and 1.84 GHz at ss_cold
+       (86.3 ps). At tt (55.6 ps) and ff_hot (47.4 ps) the weak switch still
+       meets 2 GHz
    * - mim_swap
      - channel 1's MIM plates swapped in the drawn core
      - lvs (``signoff/thistle_core.toml``)

@@ -65,8 +65,11 @@ bench or test is not built yet, the row says so.
      - At 45 % clk duty, half of the four mux windows are 1.125 ns, below the
        1.25 ns planned.
      - costs margin
-     - Windows are 1.1 ns or more at 45 % duty. Reads are static functions of
-       the period's sample, so a short window changes gain only.
+     - Windows are 1.1 ns or more at 45 % duty. Reads are not static functions
+       of the period's sample (the held outputs still settle at the first
+       reads, and the driver keeps some of its history), so the sequencer turns
+       the channel order every recorded period and every channel is read
+       equally often in every window.
      - The tester bench at 50 % duty in CI (row tester_delay), ``make
        tester-duty`` at 45 % and 55 % (results in the datasheet), and
        ``seq_bench`` at 45 % and 55 % (every window at least 1.1 ns).

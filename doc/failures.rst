@@ -167,6 +167,14 @@ Hold buffer and bias
   0.85 mA tail and a 0.41 pF Miller capacitor, the decode gates are drive 2 with
   en from one nor2, and the transmission gates use lvt nfets at twice the size.
   It leaves 2.5 % at tt. Its input is reset to ocm, the held output common mode.
+- **Driver bias slow to start.** With men low tg sits at vdd, and the 20 uA leg
+  alone had to pull the 1060 um2 of tail gates down to their level through the
+  diode's small gm: 92 ns to 10 % and 145 to 189 ns to 1 % of the step. Two
+  small mirrors now raise the leg to 480 uA for a tg diode of the tails' own
+  unit, so tg comes within 1 % in 10.7 to 13.3 ns at every corner (row
+  entry_bias). Both mirrors are parked in normal mode, so normal-mode power is
+  unchanged. The driver currents move by -5 % (ss_cold) to +4 % (ff_hot), and
+  tester mode draws 0.16 to 0.98 mA more.
 - **Decode and gates eat the window at ss, open.** At ss_cold the std-cell decode
   takes 0.4 ns and the gates pass 0.85 V slowly, so test_path leaves 30 %
   (ss_cold) and 67 % (ss_hot). The tester rows are judged at tt, and the
@@ -252,6 +260,14 @@ Benches
   measured at every corner, and the healthy time constants fell by up to 4.5 %
   (ss_hot), because the reads no longer come 4 to 10 ps early, where the
   response is not yet single-pole. The run is 10 ns longer.
+- **A weak first boost crossed twice.** On one of the 30 mismatch samples at
+  ss_cold (after clk_sample's buffer grew, which draws new samples) channel 1's
+  S_b gate crossed vcm + 1.0 V at 9.87 ns in the first period, and channel 0's
+  crossed again 2.5 ns after its instant, so counting crossings from reset
+  placed that sample's steps a slot early and its reads failed. Every instant
+  is now the first crossing in a window of one slot around its expected place,
+  counted back from channel 3's second instant where the run stops, and the
+  skew line holds the second period's instants.
 - **Different history for channel 0.** Each channel's read followed the
   previous channel's pulse, except channel 0's in each step period, which
   followed a slot with another step delay or none. A lead-in slot before each
@@ -271,7 +287,10 @@ Benches
   costs a third more CPU, so it was not kept. The three attempts (lead-in
   slots, the faster vcm loop, the later steps) are recorded here, and the row
   tau_spread stays on the pending list with its figures. The core alone spreads
-  0.13 % at tt (core_tau), so the rest comes from outside the core.
+  0.13 % at tt (core_tau), so the rest comes from outside the core. Since the
+  steps are placed from the second period (entry below), the reads fall where
+  vcm still drifts about 1.2 mV/ns, and the spread reads 0.86 % (tt), 1.94 %
+  (ss_cold), 1.49 % (ss_hot) and 0.36 % (ff_hot).
 - **Sampling instant proxy.** S_b's gate at vcm + 0.5 V is 40 ps after the
   sample is actually taken at ss, -40 C, because S_b's source sits near 1.1 V
   and its threshold with body effect is near 1 V there. A 30 ps step then saw
@@ -374,7 +393,8 @@ The model takes each channel's tau (the tau bench's own deck), its sampling
 delay, and its gain, offset and third-order coefficient from static held levels,
 all simulated at the run's corner with the core extracted. At tt the
 transistors read 77.21 dB (``sndr``), limited by the fs/2 - fin image (bin 33,
--79.3 dBc). Open: the goal of 1.5 dB is missed.
+-79.3 dBc). The goal of 1.5 dB was missed in three attempts and is now met,
+with the caveat below.
 
 - **Attempt 1, delays from the first period.** The tau record's instants are
   those of the first period after reset, where the channels still differ by up
@@ -404,6 +424,15 @@ transistors read 77.21 dB (``sndr``), limited by the fs/2 - fin image (bin 33,
   100 ps input pulses in the levels deck made the model worse (65.3 dB), because
   the pulse edges kick shared nodes that a sine does not, and one tone cannot
   separate the pairs. The term was removed.
+- **Met once the tau bench changed, with a caveat.** Since the tau bench places
+  its steps from the second period's instants, it gives the nominal channels
+  49.67 to 50.10 ps at tt (0.86 %) instead of 49.43 to 49.53 ps, and the model
+  reads 77.50 dB against the transistors' 77.28 dB (0.22 dB, whole sign-off run
+  on commit f07e919). The model's image now comes from that spread, which is
+  larger than the 0.2 % the tau bench aims at and partly follows vcm's drift
+  through the reads, while the transistors' image was traced to the late gain
+  pattern above. The agreement may therefore be partly a coincidence of two
+  effects of similar size.
 - **Next.** Measure the b-to-b term with slow ramps on the extracted core and
   check it against the read-time scan, or read the held outputs earlier in the
   hold, or shield the b nodes from one another in the layout.
@@ -447,3 +476,20 @@ tester_delay is not met.
   sample 3 lies 0.43 ps off where 0.31 ps is allowed. The delays are mostly
   clock skew, so the sampling edges themselves seem to differ between the modes,
   where all four channels sample on one edge in tester mode.
+- **Attempt 3, continued: the sampling edge in tester mode.** In tester mode all
+  four sampling gates switch on the same clk_sample edge, and their Miller
+  charge slowed its 20 to 80 % rise from 111 to 121 ps. A 20 mV threshold
+  offset on one sampling gate then gave 1.98 ps of skew in normal mode and
+  2.28 ps in tester mode. clk_sample now comes from a clkbuf_16 (clk_track from
+  a clkbuf_4, to keep the track), and the same offset gives 1.71 and 1.74 ps.
+  The instants still differ by 2 to 9 % between the modes, because vcm falls
+  27.5 mV from the clk edge to the instant in tester mode against 5 mV in normal
+  mode. The reads also differ by more than the instants do: on the three
+  samples the reference delays are about 1.15 times the instants' skew and the
+  tester's about 1.3 times, which points at the four channels tracking together
+  from the shared 25 ohm line in tester mode. The lead also fell from 20 to 4
+  periods once the driver bias settles within 14 ns, which left the ratio at
+  0.89, 0.65 and 1.38. With the new clk_sample buffer the mismatch samples are
+  new draws, and the whole sign-off run on commit f07e919 gives 1.42, 1.50 and
+  0.43 (tester delays 1.15 to 1.3 times the reference's), 1.34 and 1.76 at
+  45 % duty and 1.41 and 1.49 at 55 %. The row stays open after three attempts.
