@@ -296,7 +296,7 @@ The reference is a normal-mode transient of the same mismatch sample, each
 channel's 32 held reads fitted alone (delay less k x 2.5 ns). The kick that the
 next channel's S_in puts on the input line in normal mode is absent in tester
 mode, where all channels sample together. The reference needs no correction for
-it, because S_b(k) opens at least 265 ps before S_in(k+1) starts to close at
+it, because S_b(k) opens at least 277 ps before S_in(k+1) starts to close at
 every corner (row sampling_gap), so the kick never reaches a sample.
 
 .. list-table::
@@ -326,7 +326,7 @@ every corner (row sampling_gap), so the kick never reaches a sample.
 .. image:: plots/tester_delays.png
    :width: 480
 
-The tester follows each sample's mismatch in sign and order, but its delays
+The tester follows each sample's larger delays, but they
 come out about 1.15 to 1.3 times the reference's, so two of the three samples
 miss the row (0.2 ps or 20 % allowed). The fit leaves 0.35 to 0.53 % of the
 tone as residual, against 0.005 % for the reference. Turning the channel order

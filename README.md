@@ -184,7 +184,12 @@ CPU time is one core's per run, from an earlier whole run on an otherwise idle m
 
 The whole run above took 58 minutes on 8 cores and 298 CPU-minutes of user
 time, while `make tester-duty` (four more tester runs) shared the machine, so
-its per-run times are inflated. The tester bench's transient now ends at
-371 ns instead of about 530 ns (the sequencer waits four periods, not 20), and
-the tau bench's is 10 ns longer. A 2-core machine would still need well over the 120 minutes aimed at,
-which is listed in `signoff/pending`.
+its per-run times are inflated. `.ci/run` on a clean clone of commit 8e4132f
+with an empty HOME gave the same verdicts and figures (drawn core SIGNOFF PASS,
+front end SIGNOFF OPEN, every planted fault caught, "138 passed, 0 failed",
+exit 0, the flow's setup slack 0.068 ns) in 31 minutes on an otherwise idle
+machine, with 218 CPU-minutes of user time. The tester bench's transient now
+ends at 371 ns instead of about 530 ns (the sequencer waits four periods, not
+20), and the tau bench's is 10 ns longer. A 2-core machine would need at least
+109 minutes with perfect packing and more in practice. The 2-core time was not
+measured, and the item is listed in `signoff/pending`.
