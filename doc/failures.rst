@@ -444,7 +444,7 @@ The tester bench compares each channel's effective sampling delay in tester
 mode with a normal-mode reference on the same mismatch sample. Open: the row
 tester_delay is not met.
 
-- **Attempt 1, a lead of four periods.** The four channels read 0.25 V apart in
+- **Attempt 1, a wait of four periods.** The four channels read 0.25 V apart in
   the first recorded period and agreed within 1 % only from the ninth. The held
   outputs were within about 2 % from the first recorded period; the test
   driver's bias was not. Its tail gate tg falls from 1.8 V to 1.15 V when men
@@ -453,7 +453,7 @@ tester_delay is not met.
   reset, read 0 to 99 % of its held output over the first ten periods. The fit left 12 to 13 % of the tone
   as residual, and the delays lay 15 to 41 ps from the reference
   (delay_err_ratio 84 to 204 on the three samples).
-- **Attempt 2, a lead of 20 periods.** The residual fell to 0.3 to 0.4 % and
+- **Attempt 2, a wait of 20 periods.** The residual fell to 0.3 to 0.4 % and
   the ratio to 6.6 to 12.4. The tester now follows each sample's mismatch (its
   difference from the reference moves by at most 0.6 ps between samples), but
   each window position adds a delay of its own: +2.5 to +3.1 ps for channel 0,
@@ -487,7 +487,7 @@ tester_delay is not met.
   mode. The reads also differ by more than the instants do: on the three
   samples the reference delays are about 1.15 times the instants' skew and the
   tester's about 1.3 times, which points at the four channels tracking together
-  from the shared 25 ohm line in tester mode. The lead also fell from 20 to 4
+  from the shared 25 ohm line in tester mode. The wait before recording fell from 20 to 4
   periods once the driver bias settles within 14 ns, which left the ratio at
   0.89, 0.65 and 1.38. With the new clk_sample buffer the mismatch samples are
   new draws, and the whole sign-off run on commit f07e919 gives 1.42, 1.50 and
