@@ -93,7 +93,7 @@ SC_VERILOG := $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 flow: deps
 	$(TCLSH) flow/run_flow.tcl build/flow
 
-$(SEQ_NETLIST): rtl/sequencer.sv $(wildcard flow/*)
+$(SEQ_NETLIST): rtl/sequencer.sv circuits/clock_gen.spice scripts/cell_netlist.tcl scripts/seq_flow.tcl $(wildcard flow/*)
 	$(TCLSH) flow/run_flow.tcl build/flow
 
 # Zero-delay check through the kit's Verilog models. The netlist comes last, so that it

@@ -13,11 +13,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# frame comes from clock_gen, a flop and two gates after clk. rst_n is asynchronous and is
+# frame comes from clock_gen's slot counter. flow/run_flow.tcl times that path on the same
+# Liberty corners and derate (flow/frame_arrival.tcl) and passes frame's arrival and edge at
+# this pin, the latest at slow and the earliest at fast. rst_n is asynchronous and is
 # synchronised inside.
-set_input_delay -clock clk -max 1.2 [get_ports frame]
-set_input_delay -clock clk -min 0.15 [get_ports frame]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {frame rst_n}]
+set_input_delay -clock clk -max $::env(FRAME_MAX_NS) [get_ports frame]
+set_input_delay -clock clk -min $::env(FRAME_MIN_NS) [get_ports frame]
+set_input_transition -max $::env(FRAME_SLEW_MAX_NS) [get_ports frame]
+set_input_transition -min $::env(FRAME_SLEW_MIN_NS) [get_ports frame]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS

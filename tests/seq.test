@@ -58,6 +58,45 @@ test slack-missing {a missing report fails} -body {
     seq_flow::corner_slacks [case absent.txt] {slow fast}
 } -returnCodes error -result "no readable file at [case absent.txt]"
 
+# FRAME FROM CLOCK_GEN
+test frame-slow {the latest arrival and edge at the port, in ns, and the nets on the way} -body {
+    set timing [seq_flow::frame_path [case frame_slow.json] max]
+    list [format %.4f [dict get $timing arrival_ns]] [format %.4f [dict get $timing slew_ns]] [dict get $timing nets]
+} -result {1.9870 0.0519 {clk_count clk_in count0 frame in_slot0}}
+
+test frame-delays {latest from the slow report, earliest from the fast one} -body {
+    set delays [seq_flow::frame_delays [case frame_slow.json] [case frame_fast.json] {clk_sample sample0}]
+    lmap name {frame_max_ns frame_min_ns frame_slew_max_ns frame_slew_min_ns} {format %.4f [dict get $delays $name]}
+} -result {1.9870 0.5595 0.0519 0.0202}
+
+test frame-swapped {reports given in the other order fail} -body {
+    seq_flow::frame_delays [case frame_fast.json] [case frame_slow.json] {}
+} -returnCodes error -match glob -result {*holds a min path to frame, not a max path to frame}
+
+test frame-device-net {a path through a net that a transistor loads fails} -body {
+    seq_flow::frame_delays [case frame_slow.json] [case frame_fast.json] {count0 sample0}
+} -returnCodes error -match glob -result {*frame's max path crosses count0, which a transistor loads}
+
+test frame-other-port {a path to another port fails} -body {
+    seq_flow::frame_path [case frame_other_port.json] max
+} -returnCodes error -match glob -result {*holds a max path to tm_out, not a max path to frame}
+
+test frame-no-slew {a port point without its slew fails} -body {
+    seq_flow::frame_path [case frame_no_slew.json] max
+} -returnCodes error -match glob -result {*does not end with frame's arrival and slew}
+
+test frame-two-paths {a report with two paths fails} -body {
+    seq_flow::frame_path [case frame_two_paths.json] max
+} -returnCodes error -match glob -result {*needs exactly one path}
+
+test frame-cut {a report cut short fails} -body {
+    seq_flow::frame_path [case frame_cut.json] max
+} -returnCodes error -match glob -result {*is not a timing report*}
+
+test frame-missing {a missing report fails} -body {
+    seq_flow::frame_path [case absent.json] max
+} -returnCodes error -result "no readable file at [case absent.json]"
+
 # PRINTED FIGURES
 test figure-lines {figures are printed as name = number} -body {
     seq_flow::figure_lines [seq_flow::report [case seq_route.txt] [case seq_slack.txt]]
