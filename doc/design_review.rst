@@ -245,3 +245,10 @@ repaired and held by a row of ``signoff/thistle.toml`` or
      - costs margin
      - None. The bandwidth row keeps about 9 % margin on the core alone.
      - Row track_bw of ``thistle_core`` and of ``thistle`` on the extracted core.
+   * - S1
+     - frame's input delay came from cell netlists without junctions or wiring,
+       0.79 ns early at slow.
+     - blocks
+     - frame feeds one register. The flow times clock_gen's path on the kit's
+       Liberty.
+     - ``seq_flow``: row seq_setup.

@@ -385,6 +385,30 @@ Tester sequencer
   after the read and while trst rises.
 - **Icarus and $isunknown.** ``$isunknown({a, b})`` returned 1 for known
   values, so the reset test reduces with XOR and compares with 1'bx instead.
+- **frame's input delay from the wrong cell model.** The constraints gave frame
+  a typed 1.2 ns after clk, read off transistor benches whose standard cells are
+  the kit's schematic netlists, with no junctions and no wiring. On the kit's
+  Liberty, clock_gen's path (clkbuf_2, clkbuf_2, dfrtp_1, inv_1, nor2_1, buf_4)
+  delivers frame 1.99 ns after clk at ss, 1.60 V, 100 C with the 5 % derate.
+  frame went through logic into eight registers, and with that arrival the slow
+  setup slack was -0.62 ns. Nothing tied the typed figure to clock_gen, so the
+  flow run had passed with +0.067 ns.
+- **Attempt: a ring that predicts slot 0.** frame now loads slot1 alone, and a
+  four-register ring carries its phase on to slot0, which takes the place of
+  frame in the period's decisions. The window halves then took slot0 from the
+  tree while they sat on the clk port, and lost the tree's 0.49 ns: -0.10 ns.
+  Guarding slot0 with frame (slot3 and not frame), so that the port stage
+  picked it up, gave +0.02 ns, with slot3 into the halves as the next path.
+- **Fix: frame into one register, the halves on the tree.** Only trst, msel1
+  and the msel0 gate stay on the clk port. The halves reach msel0 on a
+  two-cycle path, so the tree costs them nothing there, and their own inputs
+  now have a whole period. frame's arrival comes from clock_gen's cells on the
+  flow's own Liberty corners (``flow/frame_arrival.tcl``), and with 1.99 ns at
+  slow and 0.56 ns at fast, frame into slot1 has +0.69 ns of setup and +0.38 ns
+  of hold. The worst setup slack is +0.21 ns at slow, in the halves' own logic,
+  and hold +0.12 ns at fast, with no route violation. In Icarus the sequencer
+  gives the same outputs edge for edge as before for 40 resets at random
+  points of the period.
 
 Real-number model
 -----------------

@@ -11,8 +11,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # CORNERS
-# The flow repairs only the corners it is given, so both ends of 1.62 to 1.98 V and
-# -40 to 85 C go in: slow is ss at 1.60 V and 100 C, fast is ff at 1.95 V and -40 C.
+# The flow repairs only the corners it is given: slow is ss at 1.60 V and 100 C, fast is ff
+# at 1.95 V and -40 C. The kit's ss at 1.60 V and -40 C is slower still and is not timed
+# (signoff/pending).
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

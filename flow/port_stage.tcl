@@ -1,7 +1,6 @@
-# The window outputs must settle within half a period of clk at the port, and frame can
-# change 0.15 ns after it, so at the slow corner the tree's latency breaks setup on the one
-# and hold on the other. The registers on those port paths and the gate that takes clk as
-# data are moved to a net of their own before clock tree synthesis, and
+# The window outputs must settle within half a period of clk at the port, so at the slow
+# corner the tree's latency breaks their setup. The registers that drive them and the gate
+# that takes clk as data are moved to a net of their own before clock tree synthesis, and
 # flow/port_stage_join.tcl puts them on the clk port afterwards. TritonCTS stops on a
 # dont_touch sink (ODB-0370), so dont_touch cannot keep them out.
 namespace eval port_stage {}
@@ -28,6 +27,8 @@ set port_net [[$block findBTerm clk] getNet]
 set stage {}
 
 # WINDOW OUTPUTS
+# The registers that feed the msel0 gate stay on the tree, because their paths to msel0 are
+# two-cycle (flow/constraint.sdc) and the ones into them are then a whole period long.
 foreach name {trst msel0 msel1} {
     set cell [[port_stage::driver [[$block findBTerm $name] getNet]] getInst]
     lappend stage $cell
@@ -42,40 +43,7 @@ foreach name {trst msel0 msel1} {
         if {$source eq "" || ![port_stage::is_register [$source getInst]]} {
             error "port_stage: $name is driven by [$cell getName], which is fed by neither clk nor a register"
         }
-        lappend stage [$source getInst]
     }
-}
-
-# FRAME CAPTURE
-# Every register that frame reaches through logic.
-set nets [list [[$block findBTerm frame] getNet]]
-set visited {}
-foreach step [lrepeat [llength [$block getInsts]] {}] {
-    if {[llength $nets] == 0} {
-        break
-    }
-    set net [lindex $nets 0]
-    set nets [lrange $nets 1 end]
-    foreach iterm [$net getITerms] {
-        set cell [$iterm getInst]
-        if {![$iterm isInputSignal] || $cell in $visited} {
-            continue
-        }
-        lappend visited $cell
-        if {[port_stage::is_register $cell]} {
-            lappend stage $cell
-            continue
-        }
-        foreach output [$cell getITerms] {
-            if {[$output isOutputSignal] && [$output getNet] ne "NULL"} {
-                lappend nets [$output getNet]
-            }
-        }
-    }
-}
-
-if {[llength $stage] < 4} {
-    error "port_stage: found only [llength $stage] cells on the port paths"
 }
 
 # OFF THE CLOCK NET

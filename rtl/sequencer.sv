@@ -34,12 +34,15 @@ module sequencer (
     end
 
     // SLOT RING AND PERIOD COUNT
-    // frame sampled high means the edge ended slot 0, so it loads slot 1. The ring stays
-    // empty until then, which is the lock. count moves at the start of each slot 2 and stands
-    // for at least three edges before it moves again, so its carries and the decisions taken
-    // from it are registered a cycle ahead to keep every path short at the slow corner.
+    // frame sampled high means the edge ended slot 0, so it loads slot 1. frame arrives late
+    // in the period at the slow corner, so it feeds this one register and nothing else, and
+    // the ring carries the phase on to slot 0, where the decisions for the next period are
+    // taken. The ring stays empty until the first frame, which is the lock. count moves at
+    // the start of each slot 2 and stands for at least three edges before it moves again, so
+    // its carries and the decisions taken from it are registered a cycle ahead to keep every
+    // path short at the slow corner.
     logic       active;
-    logic       slot1, slot2, slot3;
+    logic       slot0, slot1, slot2, slot3;
     logic [5:0] count;           // periods begun since the lock
     logic [5:1] carry;           // carry[i] = &count[i-1:0]
     logic       record_due;      // the period that frame starts next is recorded
@@ -50,6 +53,7 @@ module sequencer (
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync) begin
             active <= 1'b0;
+            slot0 <= 1'b0;
             slot1 <= 1'b0;
             slot2 <= 1'b0;
             slot3 <= 1'b0;
@@ -64,17 +68,18 @@ module sequencer (
         end else begin
             active <= 1'b1;
             slot1 <= frame;
-            slot2 <= slot1 && !frame;
-            slot3 <= slot2 && !frame;
+            slot2 <= slot1;
+            slot3 <= slot2;
+            slot0 <= slot3;
             if (slot1 && !done)
                 count <= count ^ {carry, 1'b1};
             carry <= {&count[4:0], &count[3:0], &count[2:0], &count[1:0], count[0]};
             record_due <= count >= LEAD && count < LAST;
             last_due <= count == LAST;
-            record <= frame ? record_due : record && !slot3;
+            record <= slot0 ? record_due : record && !slot3;
             done <= done || (slot3 && last_due);
-            reads_next <= frame ? record_due : record && slot1;
-            slot3_next <= !frame && record && slot1;
+            reads_next <= slot0 ? record_due : record && slot1;
+            slot3_next <= record && slot1;
         end
     end
 
@@ -93,9 +98,9 @@ module sequencer (
     end
 
     // WINDOW STAGE
-    // These registers, the msel0 gate and every register that takes frame hang on the clk
-    // port rather than on the tree (flow/port_stage.tcl), so each window edge comes one
-    // clock-to-output delay after its clk edge. Their inputs are settled a slot ahead.
+    // trst, msel1 and the msel0 gate hang on the clk port rather than on the tree
+    // (flow/port_stage.tcl), so each window edge comes one clock-to-output delay after its
+    // clk edge. Their inputs are settled a slot ahead.
     logic low_half;              // msel0 in the low halves of slots 1 to 3
     logic high_half;             // msel0 in the high halves of slots 1 to 3
 
@@ -108,8 +113,8 @@ module sequencer (
         end else begin
             trst <= !reads_next;
             msel1 <= order[1] ? reads_next && !slot3_next : slot3_next;
-            low_half <= (frame ? record_due : low_half && !slot3) && !order[0];
-            high_half <= (frame ? record_due : high_half && !slot3) && order[0];
+            low_half <= (slot0 ? record_due : low_half && !slot3) && !order[0];
+            high_half <= (slot0 ? record_due : high_half && !slot3) && order[0];
         end
     end
 
