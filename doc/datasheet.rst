@@ -66,7 +66,8 @@ Ports
      - tester mode, taken at a period boundary (from the sequencer)
    * - frame
      - out
-     - high in slot 0 of each period (to the sequencer)
+     - high in slot 0 of each period (to the sequencer), changing 0.56 to 1.99 ns
+       after clk rises on the kit's Liberty (fast to slow corner, 5 % derate)
    * - msel0, msel1, men, trst
      - in
      - test multiplexer select (channel = 2 msel1 + msel0), enable, driver reset
@@ -123,8 +124,9 @@ Performance
 Every figure below comes from one whole sign-off run of both configurations
 (``make signoff``) on commit f07e919, except the tau bench's (track bandwidth,
 sigma_r, the slowest tau per corner), which come from the tau bench run again
-on the final commit after one mismatch sample had met a second crossing of a
-weak first boost. Rows are judged at the four locked corners, with the
+on commit 8e4132f after one mismatch sample had met a second crossing of a
+weak first boost, and the sequencer flow's, which come from the seq_flow
+bench run on commit c72cb76. Rows are judged at the four locked corners, with the
 drawn core extracted by Magic (capacitance only) and every other block from its
 schematic with junction areas and wire estimates. Figures marked model come
 from the real-number model, and the noise figure is a ``.noise`` estimate, since
@@ -201,7 +203,7 @@ lies closest to the limit.
      - RTL in Icarus
    * - sequencer route violations, setup and hold slack (seq_route, seq_setup, seq_hold)
      - 0, at least 0 ns, at least 0 ns
-     - 0, 0.067 ns, 0.107 ns
+     - 0, 0.214 ns, 0.118 ns
      - slow (setup), fast (hold)
      - stock OpenROAD flow
 
@@ -247,7 +249,7 @@ Per corner:
      - 277
 
 The plots below are made by ``make plots`` (``scripts/plots.tcl``, gnuplot)
-from that run's folder, with the tau bench's runs of the final commit in place
+from that run's folder, with the tau bench's runs of commit 8e4132f in place
 of its own.
 
 Offsets and gains are untrimmed. Each channel's gain at tt is 0.828 to 0.829 of

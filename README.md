@@ -36,9 +36,10 @@ fixed potential vcm.
 Figures from the whole sign-off run of both configurations (`make signoff`) on
 commit f07e919, except the tau bench's rows (track_bw, sigma_r, tau_spread, the
 skew, track, non-overlap and mismatch-gap rows), which come from the tau bench
-run again on the final commit, after one mismatch sample of that run had met a
-second crossing of a weak first boost (`doc/failures.rst`). The
-drawn core (sampler_array, the positive-side switches and capacitors) is
+run again on commit 8e4132f, after one mismatch sample of that run had met a
+second crossing of a weak first boost (`doc/failures.rst`), and the
+sequencer flow's rows, which come from the seq_flow bench run on commit c72cb76.
+The drawn core (sampler_array, the positive-side switches and capacitors) is
 extracted by Magic, capacitance only, in every bench that holds it; every other
 block is simulated from its schematic with junction areas and wire estimates.
 Rows are judged at the corners of `signoff/thistle.limits.toml`: tt (1.8 V,
@@ -60,7 +61,7 @@ are in `doc/corners.rst`, and the datasheet is `doc/datasheet.rst`.
 | model_mc | 0.056 dB (1000 trials) | <= 0.5 dB | | model |
 | tester_delay | **0.43 to 1.50, unmet** (tester delays 1.15 to 1.3 times the reference's) | <= 1 | tt, 3 samples | extracted core |
 | seq_bench, seq_reset | 0 failures, 0 unknown outputs | 0 | | RTL in Icarus |
-| seq_route, seq_setup, seq_hold | 0, 0.067 ns, 0.107 ns | 0, >= 0, >= 0 | slow, fast | stock OpenROAD flow |
+| seq_route, seq_setup, seq_hold | 0, 0.214 ns, 0.118 ns (frame from clock_gen 1.99 ns after clk at slow) | 0, >= 0, >= 0 | slow, fast | stock OpenROAD flow |
 | sndr_196 (stretch) | 78.7 dB | >= 54 dB | tt | extracted core |
 | track_bw of the core alone (thistle_core) | 2.18 GHz | >= 2 GHz | ss_hot | extracted core |
 
@@ -149,12 +150,12 @@ specification on the whole front end.
 | folder | what |
 |---|---|
 | `rtl/` | the tester sequencer (`sequencer.sv`, SystemVerilog for sky130_fd_sc_hd) |
-| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, and `run_flow.tcl`, which runs it and prints its figures |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the sequencer, `frame_arrival.tcl` (clock_gen's path to frame in OpenSTA), and `run_flow.tcl`, which times frame, runs the flow with it and prints its figures |
 | `model/` | the real-number SystemVerilog model of the four channels, their clock ring and the test multiplexer |
 | `circuits/` | one block a file, hand-written SPICE: bootstrap_switch, sampler_array, bottom_plate, clock_gen, hold_buffer, hold_bias, test_mux; the levels above are track_hold (everything but the test multiplexer) and the top level thistle |
 | `layout/` | `sampler_array.tcl` (the drawn core from the kit's device generators), `coupling.tcl` (largest extracted coupling into a held node), `plot_layout.py` (the layout picture) |
 | `benches/` | plain ngspice decks and their rigs (`rig.inc`, `front_end.inc`, `track_hold.inc`), deck templates of the command benches (`levels.sp`, `tester.sp`, `tester_ref.sp`), and the SystemVerilog benches of the model and the sequencer |
-| `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`), the track time constant and skew (`tau.tcl`), the tester's phase fit (`tester.tcl`) and its command (`tester_bench.tcl`), the model bench (`model_bench.tcl`, `model_fit.tcl`) and its Monte Carlo (`model_mc.tcl`), the flow's figures (`seq_flow.tcl`), the crossed-corner table (`corner_table.tcl`), the datasheet plots (`plots.tcl`), and the file and CSV readers they share (`files.tcl`) |
+| `scripts/` | Tcl measurement code: coherent DFT of the held reads (`sndr.tcl`), the track time constant and skew (`tau.tcl`), the tester's phase fit (`tester.tcl`) and its command (`tester_bench.tcl`), the model bench (`model_bench.tcl`, `model_fit.tcl`) and its Monte Carlo (`model_mc.tcl`), the flow's figures and frame's arrival (`seq_flow.tcl`), clock_gen's standard cells as a Verilog netlist for timing (`cell_netlist.tcl`), the crossed-corner table (`corner_table.tcl`), the datasheet plots (`plots.tcl`), and the file and CSV readers they share (`files.tcl`) |
 | `tests/` | tcltest cases for the Tcl code (inputs in `tests/cases/`) and the planted faults that signoff applies to a copy (`tests/faults/`) |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `crossed/` | the crossed-corner configuration, outside CI |
@@ -178,7 +179,7 @@ CPU time is one core's per run, from an earlier whole run on an otherwise idle m
 | model_mc (command) | 1000 fixed-seed trials of the model with tau (1 + r_k), sigma_r 1 %, at w0 tau = 0.8 (a 1.6875 GHz tone sampled at 400 MS/s), against equations 21 and 22 | spur_err_db, spur_db, closed_form_db | 1 | 5 min |
 | tester (command) | the whole front end in tester mode with the sequencer through d_cosim, and the normal-mode reference at 196.875 MHz on the same mismatch sample, side by side | delay_err_ratio, tester0_ps to tester3_ps, reference0_ps to reference3_ps, gains, residuals | 3 | 50 min (27 min wall) in the loaded run above |
 | seq_bench, seq_reset (command) | the sequencer around the model at 45 % and 55 % duty with rst_n released at 12 points; the reset test | failures, unknown_outputs | 1 each | 12 s, 1 s |
-| seq_flow (command) | the stock OpenROAD flow on sky130hd, slow and fast Liberty, 5 % derate, one core | route_violations, setup_slack_ns, hold_slack_ns | 1 | 3 min |
+| seq_flow (command) | clock_gen's standard cells in OpenSTA for frame's arrival, then the stock OpenROAD flow on sky130hd with it, slow and fast Liberty, 5 % derate, one core | frame_max_ns, frame_min_ns, route_violations, setup_slack_ns, hold_slack_ns | 1 | 1.2 min |
 | core_tau (thistle_core) | the drawn core alone from 25 ohm, each b through a bottom-plate switch to vcm | bw_ghz | 4 | under 1 min |
 | core_coupling (thistle_core) | the extracted netlist read by `layout/coupling.tcl` | b_coupling_ff | 1 | seconds |
 
@@ -187,8 +188,8 @@ time, while `make tester-duty` (four more tester runs) shared the machine, so
 its per-run times are inflated. `.ci/run` on a clean clone of commit 8e4132f
 with an empty HOME gave the same verdicts and figures (drawn core SIGNOFF PASS,
 front end SIGNOFF OPEN, every planted fault caught, "138 passed, 0 failed",
-exit 0, the flow's setup slack 0.068 ns) in 31 minutes on an otherwise idle
-machine, with 218 CPU-minutes of user time. The tester bench's transient now
+exit 0) in 31 minutes on an otherwise idle machine, with 218 CPU-minutes of
+user time. The tester bench's transient now
 ends at 371 ns instead of about 530 ns (the sequencer waits four periods, not
 20), and the tau bench's is 10 ns longer. A 2-core machine would need at least
 109 minutes with perfect packing and more in practice. The 2-core time was not
