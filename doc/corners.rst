@@ -80,7 +80,8 @@ What failed
   driver's follower error at 0.15 V grows where its nfets are slow. Listed as
   crossed_driver_range on the pending list.
 - Nothing stopped working: every bench ran at every crossing, the bootstrap
-  stress stays within 2.1 V and -0.2 V (-0.190 V at ss 1.62 V -40 C with
-  passives low is the closest), the test driver's bias settles within 13.5 ns
+  stress of the schematic switch stays within 2.1 V and -0.2 V (-0.190 V at ss
+  1.62 V -40 C with passives low is the closest; the drawn core's switch fails
+  both rows), the test driver's bias settles within 13.5 ns
   everywhere, and the gap from S_b(k) off to S_in(k+1) closing is 279 ps or
   more.

@@ -128,7 +128,9 @@ on commit 8e4132f after one mismatch sample had met a second crossing of a
 weak first boost, and the sequencer flow's, which come from the seq_flow
 bench run on commit c72cb76. Rows are judged at the four locked corners, with the
 drawn core extracted by Magic (capacitance only) and every other block from its
-schematic with junction areas and wire estimates. Figures marked model come
+schematic with junction areas and wire estimates on its own transistors. The
+standard cells of clock_gen and test_mux are the kit's schematic netlists, which
+carry no junctions and no wiring. Figures marked model come
 from the real-number model, and the noise figure is a ``.noise`` estimate, since
 ngspice has no periodic noise analysis. Worst corner is the one whose figure
 lies closest to the limit.
@@ -248,12 +250,20 @@ Per corner:
      - 0.418 to 0.419
      - 277
 
+With the standard cells' extracted netlists in place of their schematic ones,
+channel 3 samples early at the slow corners, so SNDR and SFDR there are
+markedly lower than this table gives, and the channels' skew spread
+is larger.
+
 The plots below are made by ``make plots`` (``scripts/plots.tcl``, gnuplot)
 from that run's folder, with the tau bench's runs of commit 8e4132f in place
 of its own.
 
 Offsets and gains are untrimmed. Each channel's gain at tt is 0.828 to 0.829 of
-the input, and its offset is below 0.01 mV on nominal devices.
+the input, and its offset is below 0.01 mV on nominal devices. The SNDR figures
+are of nominal devices as well. Channel offsets from mismatch are not
+characterized and must be trimmed after the front end, because untrimmed they
+can bring a part's SNDR below 48 dB.
 
 .. image:: plots/spectrum.png
    :width: 480
@@ -300,6 +310,9 @@ next channel's S_in puts on the input line in normal mode is absent in tester
 mode, where all channels sample together. The reference needs no correction for
 it, because S_b(k) opens at least 277 ps before S_in(k+1) starts to close at
 every corner (row sampling_gap), so the kick never reaches a sample.
+
+Tester-mode reads are shown at tt and ff_hot only. They fail at 1.62 V, ss_cold
+and ss_hot included, where the test path's 1.1 ns windows do not settle.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,9 @@ second crossing of a weak first boost (`doc/failures.rst`), and the
 sequencer flow's rows, which come from the seq_flow bench run on commit c72cb76.
 The drawn core (sampler_array, the positive-side switches and capacitors) is
 extracted by Magic, capacitance only, in every bench that holds it; every other
-block is simulated from its schematic with junction areas and wire estimates.
+block is simulated from its schematic with junction areas and wire estimates on
+its own transistors. The standard cells of clock_gen and test_mux are the kit's
+schematic netlists, which carry no junctions and no wiring.
 Rows are judged at the corners of `signoff/thistle.limits.toml`: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C,
 passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The crossed corners
@@ -75,7 +77,7 @@ The project's own rows, from the same runs:
 | track_time | 2.11 ns | >= 2.1 ns | ss_cold | extracted core |
 | nonoverlap (from the previous sampling edge) | 194 ps | >= 100 ps | ff_hot | extracted core |
 | tau_spread (nominal channels) | **1.94 %, unmet** | <= 0.2 % | ss_cold | extracted core |
-| bsw_stress, bsw_junction | 2.08 V, -0.17 V | <= 2.1 V, >= -0.2 V | ss_cold | schematic |
+| bsw_stress, bsw_junction | 2.08 V, -0.17 V, of the schematic switch (the drawn core's switch fails both rows) | <= 2.1 V, >= -0.2 V | ss_cold | schematic |
 | stab_ripple, stab_step | 0.67 %, 7.3 % | <= 1 %, <= 33 % | ss, ff_hot | schematic |
 | driver_range | 10.6 mV | <= 25 mV | ss, 85 C | schematic |
 | entry_pb, entry_vcm, entry_out | 0.019, 0.072, 0.014 % | <= 0.1 % | ss_hot, ff_hot | schematic |
@@ -91,6 +93,11 @@ Per corner, from the same runs:
 | ss_cold | 76.6 | 79.3 | 59.1 | 254 | 7.49 | 0.481 to 0.483 | 655 |
 | ss_hot | 78.4 | 82.0 | 72.4 | 254 | 8.13 | 0.523 to 0.525 | 585 |
 | ff_hot | 73.7 | 77.2 | 45.3 | 268 | 12.68 | 0.418 to 0.419 | 277 |
+
+With the standard cells' extracted netlists in place of their schematic ones,
+channel 3 samples early at the slow corners, so SNDR and SFDR there are
+markedly lower than this table gives, and the skew spread is larger
+than the skew rows above give.
 
 The transient is noiseless, as the SNDR rows ask, and runs on the nominal
 devices, so these SNDR figures hold distortion and settling only. Mismatch is
