@@ -61,10 +61,9 @@ proc cell_netlist::library {spice_path cdl_path} {
     set directions [dict create]
     set cell ""
     foreach line [split [files::read $cdl_path] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set cell $name
+        } elseif {[regexp -nocase {^\.ends} $line]} {
             set cell ""
         } elseif {[regexp {^\*\.PININFO\s+(.*)$} $line -> info] && $cell ne ""} {
             foreach entry [regexp -all -inline {\S+} $info] {
