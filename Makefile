@@ -48,7 +48,7 @@ crossed: deps layout
 deps:
 	@command -v $(TCLSH) >/dev/null && echo 'package require tcltest; package require csv' | $(TCLSH) >/dev/null 2>&1 || \
 	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib >/dev/null; }
-	@for tool in signoff ngspice magic iverilog vvp openroad yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice magic iverilog vvp openroad sta yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
 	@test -f "$$FLOW_HOME/Makefile" || { echo "missing flow: FLOW_HOME/Makefile"; exit 1; }
 
