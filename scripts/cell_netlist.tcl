@@ -124,7 +124,6 @@ proc cell_netlist::convert {spice_path cell library {cell_prefix sky130_fd_sc_hd
     set instances {}
     set capacitors {}
     set device_nets {}
-    set power_nets {}
     set high_nets {}
     set low_nets {}
     set driven {}
@@ -161,7 +160,6 @@ proc cell_netlist::convert {spice_path cell library {cell_prefix sky130_fd_sc_hd
                     set connections {}
                     foreach pin $order direction $directions net $nodes {
                         if {$pin in $supplies} {
-                            lappend power_nets $net
                             lappend [expr {$pin in {VPWR VPB} ? "high_nets" : "low_nets"}] $net
                             continue
                         }
@@ -193,9 +191,9 @@ proc cell_netlist::convert {spice_path cell library {cell_prefix sky130_fd_sc_hd
     if {[llength $instances] == 0} {
         error "$cell in $spice_path has no standard cell"
     }
-    set power_nets [lsort -unique $power_nets]
     set high_nets [lsort -unique $high_nets]
     set low_nets [lsort -unique $low_nets]
+    set power_nets [concat $high_nets $low_nets]
     foreach net $high_nets {
         if {$net in $low_nets} {
             error "$cell in $spice_path ties $net to both supplies of a cell"
